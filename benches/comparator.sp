@@ -12,12 +12,11 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vss vss 0 0
 
-* clock, high from 0.5 us to 1 us of each cycle
+* clock, high in the second half of each microsecond
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 
-* inputs: 10 mV steps on inp in the reset and in the decision phase, then a ramp of
-* rate mV/us over +-span mV, first at 1.2 V and then at 0.6 V common mode
+* inputs, stepped by 10 mV in each clock phase, then ramped at 1.2 V and at 0.6 V common mode
 vinp srcp 0 pwl(0 {1.2-span/2000} 3.15u {1.2-span/2000} 3.155u {1.19-span/2000} 4.65u {1.19-span/2000} 4.655u {1.2-span/2000}
 + 6.6u {1.2-span/2000} {6.6u+ramp} {1.2+span/2000} 207u {1.2+span/2000} 207.1u {0.6-span/2000}
 + 209.15u {0.6-span/2000} 209.155u {0.59-span/2000} 210.65u {0.59-span/2000} 210.655u {0.6-span/2000}
@@ -27,13 +26,13 @@ vinn srcn 0 pwl(0 {1.2+span/2000} 6.6u {1.2+span/2000} {6.6u+ramp} {1.2-span/200
 rinp srcp inp 10k
 rinn srcn inn 10k
 
-* each input is one side of the array with its wiring
+* array and wiring on each input
 xap inp vss vss vss vss vss vss vss vss vss vss cdac
 xan inn vss vss vss vss vss vss vss vss vss vss cdac
 cwirep inp 0 10f
 cwiren inn 0 10f
 
-* device under test, input current probed, loaded by the controller's input buffers
+* comparator, probed at inp and loaded by the controller's buffers
 vprobe inp inp_pin 0
 xdut vddc vss inp_pin inn clk outp outn comparator
 xbufp outp vss vss vdd vdd ctrlp sky130_fd_sc_hd__buf_1

@@ -132,12 +132,13 @@ xbdn0 dn0_in vss vss vdd vdd dn0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(topp) v(topn) i(vrefsrc)
+save v(vdd) v(outp) v(topp) v(topn) v(bp8) v(bn8) i(vrefsrc)
 
 * Keep totals in variables, because every tran makes a new plot and hides the vectors of the last.
 set errors_small = 0
 set errors_large = 0
 set charge60 = 0
+set worst_residue = 0
 foreach case 0 1 2 3
 
 * set up the case and its ideal code
@@ -188,6 +189,39 @@ foreach case 0 1 2 3
   end
   echo "case $case: input $vd V, ideal code $ideal, decisions $&decisions, disagreeing $&wrong"
 
+* sampled input against the source, in LSB
+  meas tran sampled_p find v(topp) at=1.99u
+  meas tran sampled_n find v(topn) at=1.99u
+  let injection = (sampled_p - sampled_n - $vd)/(2*1.2/1024)
+  echo "case $case: sampling error $&injection LSB"
+
+* residue before the last decision against the ideal one, in LSB
+  meas tran vres find v(topp) at=10.95u
+  meas tran vresn find v(topn) at=10.95u
+  let lsb = 2*1.2/1024
+  let residue = (vres - vresn)/lsb - ($vd/lsb - 2*floor(ideal/2) - 1 + 512)
+  let size = abs(residue)
+  if size > $worst_residue
+    set worst_residue = $&size
+  end
+  echo "case $case: residue error $&residue LSB"
+
+* attenuation of the first step by the top-plate parasitic
+  if $case = 0
+    meas tran topa find v(topn) at=1.99u
+    meas tran topb find v(topn) at=2.99u
+    meas tran bota find v(bn8) at=1.99u
+    meas tran botb find v(bn8) at=2.99u
+    let parasitic = 100*(256*(botb - bota)/(topb - topa) - 511)/511
+    set parasitic = $&parasitic
+    meas tran topmid find v(topn) at=2.75u
+    meas tran refend find v(vref) at=2.99u
+    let settle = 1000*abs(topb - topmid)
+    let plate = 1000*abs(botb - refend)
+    set settle = $&settle
+    set plate = $&plate
+  end
+
 * reference charge of the conversion
   meas tran qref integ i(vrefsrc) from=1.5u to=11.6u
   let charge = -1e12*qref
@@ -200,6 +234,10 @@ end
 echo "decision_errors = $errors_small"
 echo "decision_errors_fullscale = $errors_large"
 let current = $charge60*62.5e3*1e-6
+echo "residue_error_lsb = $worst_residue"
+echo "top_parasitic_pct = $parasitic"
+echo "top_settle_mv = $settle"
+echo "b8_error_mv = $plate"
 echo "vref_charge_pc = $charge60"
 echo "vref_current_ua = $&current"
 .endc

@@ -3,14 +3,16 @@
 .subckt comparator vdd vss inp inn clk outp outn
 
 * tail
-* A long tail slows the integration to about 10 ns, well past the clock edge, which raises the gain ahead of the latch.
+* A long tail stretches the decision past the 5 ns clock edge (10 to 40 ns at tt), which raises the gain ahead of the latch.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 um2 each gives 1.5 mV of pair sigma. A larger pair loads the top plates with more than 0.7 % of the array.
+xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
+* Half-micron channels keep the latch's own mismatch small once divided by the gain of the integration phase.
 xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,7 +25,7 @@ xrdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xrdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * buffers
-* Give lp and ln equal loads in every state of the output latch, because a latch input hung on them directly loads them by its state and adds a millivolt of hysteresis.
+* Buffer lp and ln, so that both see equal loads whatever state the output latch holds.
 xbpn lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbnn ln_b ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -3,7 +3,7 @@
 .subckt drivers vdd vss vref d0 d1 d2 d3 d4 d5 d6 d7 d8 b0 b1 b2 b3 b4 b5 b6 b7 b8
 
 * b8, 256 units
-* Sized for a 5 ns time constant into about 1.2 pF, so the plate settles in 500 ns at ss with margin.
+* Sized for about 5 ns into the 1.2 pF that b8 sees through the array.
 xn8a d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp8a d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn8b b8 d8_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
