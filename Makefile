@@ -1,0 +1,27 @@
+# eggwake_sar build
+
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: rtl synth
+
+rtl: build/sar_ctrl.vvp
+
+synth: build/sar_ctrl.v build/sar_ctrl_gates.spice
+
+# Icarus image for d_cosim
+# FUNCTIONAL selects the kit's zero-delay cell models, whose timing versions Icarus can't run.
+build/sar_ctrl.vvp: rtl/sar_ctrl.sv benches/sar_ctrl_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sar_ctrl_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
+
+# Gate netlist and its SPICE subcircuit
+build/sar_ctrl.v: rtl/sar_ctrl.sv flow/synth.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -c flow/synth.tcl
+
+build/sar_ctrl_gates.spice: build/sar_ctrl.v flow/gates2spice.tcl
+	tclsh flow/gates2spice.tcl $< $(KIT_SPICE) $@
