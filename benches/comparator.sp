@@ -17,7 +17,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 
 * inputs, stepped by 10 mV in each clock phase, then ramped at 1.2 V and at 0.6 V common mode
-vinp srcp 0 pwl(0 {1.2-span/2000} 3.15u {1.2-span/2000} 3.155u {1.19-span/2000} 4.65u {1.19-span/2000} 4.655u {1.2-span/2000}
+vinp srcp 0 pwl(0 {1.2-span/2000} 4.15u {1.2-span/2000} 4.155u {1.19-span/2000} 5.65u {1.19-span/2000} 5.655u {1.2-span/2000}
 + 6.6u {1.2-span/2000} {6.6u+ramp} {1.2+span/2000} 207u {1.2+span/2000} 207.1u {0.6-span/2000}
 + 209.15u {0.6-span/2000} 209.155u {0.59-span/2000} 210.65u {0.59-span/2000} 210.655u {0.6-span/2000}
 + 212.6u {0.6-span/2000} {212.6u+ramp} {0.6+span/2000})
@@ -70,21 +70,21 @@ meas tran ivdd avg i(vddc) from=20u to=200u
 let supply = -1e6*ivdd
 echo "supply_ua = $&supply"
 
-* input capacitance: step charge less the same window one cycle earlier
-meas tran q12r integ i(vprobe) from=3.1u to=3.45u
-meas tran q12r0 integ i(vprobe) from=2.1u to=2.45u
-meas tran v12ra find v(inp) at=3.1u
-meas tran v12rb find v(inp) at=3.45u
-meas tran q12d integ i(vprobe) from=4.6u to=4.95u
-meas tran q12d0 integ i(vprobe) from=3.6u to=3.95u
-meas tran v12da find v(inp) at=4.6u
-meas tran v12db find v(inp) at=4.95u
+* input capacitance: step charge less the same window in a later cycle
+meas tran q12r integ i(vprobe) from=4.1u to=4.45u
+meas tran q12r0 integ i(vprobe) from=5.1u to=5.45u
+meas tran v12ra find v(inp) at=4.1u
+meas tran v12rb find v(inp) at=4.45u
+meas tran q12d integ i(vprobe) from=5.6u to=5.95u
+meas tran q12d0 integ i(vprobe) from=6.6u to=6.95u
+meas tran v12da find v(inp) at=5.6u
+meas tran v12db find v(inp) at=5.95u
 meas tran q06r integ i(vprobe) from=209.1u to=209.45u
-meas tran q06r0 integ i(vprobe) from=208.1u to=208.45u
+meas tran q06r0 integ i(vprobe) from=210.1u to=210.45u
 meas tran v06ra find v(inp) at=209.1u
 meas tran v06rb find v(inp) at=209.45u
 meas tran q06d integ i(vprobe) from=210.6u to=210.95u
-meas tran q06d0 integ i(vprobe) from=209.6u to=209.95u
+meas tran q06d0 integ i(vprobe) from=211.6u to=211.95u
 meas tran v06da find v(inp) at=210.6u
 meas tran v06db find v(inp) at=210.95u
 let cin12r = 1e15*(q12r - q12r0)/(v12rb - v12ra)

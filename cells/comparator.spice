@@ -5,24 +5,27 @@
 * tail
 * A long tail stretches the decision past the 5 ns clock edge (10 to 40 ns at tt), which raises the gain ahead of the latch.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold the tail at vdd in reset, so that the input pair is fully off and loads the top plates less.
+xrtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
-* 10 um2 each gives 1.5 mV of pair sigma. A larger pair loads the top plates with more than 0.7 % of the array.
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 14 um2 each gives 1.3 mV of pair sigma, most of the 1.7 mV that the offset allows.
+xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
-* Half-micron channels keep the latch's own mismatch small once divided by the gain of the integration phase.
-xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The nfets reach the input divided by about 12 and the pfets by over 100.
+xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset while clk is low
-xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long channels, because the precharge of dp and dn still acts at the start of a decision and reaches the input divided by only 50.
+xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * buffers
 * Buffer lp and ln, so that both see equal loads whatever state the output latch holds.

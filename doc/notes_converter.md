@@ -11,8 +11,12 @@ The capacitance steps now come at the start of each common-mode segment, ahead o
 ## Control-language totals disappeared between transients
 Vectors made by `let` belong to the current plot, so after the next `tran` they could no longer be read and the echoed figures were empty. Totals across cases are kept in `set` variables. Control-mode `meas` does not accept `v(a,b)`, so differences are made with `let` first.
 
+## Comparator offset above the pair's share
+With a 10 um² pair (4/2.5 um) twenty seeded samples gave a sigma of 2.24 mV at 1.2 V common mode (3 sigma 6.1 mV against 5.2 mV), where the pair alone accounts for 1.57 mV. Gate offsets inserted one at a time showed that the minimum-size precharge pfets on dp and dn reach the input divided by only about 50, and the latch nfets divided by about 12.
+The precharge pfets now have 1 um channels, the latch nfets are 1/1 um, and the pair is 4/3.5 um. A pfet holds the tail at vdd in reset, so the larger pair is fully off between decisions and its input capacitance at 0.6 V common mode fell from 20 fF to 12 fF.
+
 ## Input pair against top-plate parasitic
-With a 12 um² input pair the top-plate parasitic rose from 0.65 % to 0.80 % of the array, and two decisions of the ±60 mV check disagreed with the ideal code. The pair is 10 um² (4/2.5 um), which gives a pair sigma of about 1.5 mV and a parasitic near 0.7 %.
+With a 12 um² input pair and a floating tail the top-plate parasitic rose from 0.65 % to 0.80 % of the array, and two decisions of the ±60 mV check disagreed with the ideal code. The tail precharge above was added to win back part of that capacitance.
 
 ## Sampler on-resistance at ss, 0 C
 A 4 um nfet with a 12 um pfet met the 1 kOhm spread at ss, 70 C (779 Ohm) but reached 1241 Ohm at ss, 0 C. The pfet was widened to 16 um, which gives 589 Ohm at 70 C and 988 Ohm at 0 C.
