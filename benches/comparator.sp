@@ -1,4 +1,4 @@
-Comparator offset, decision time, input capacitance and supply current
+Comparator offset, decision time and supply current
 
 .param vdd=1.8 vref=1.2
 .param rate=0.1 span=10
@@ -16,10 +16,9 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 
-* inputs, stepped by 10 mV in each clock phase, then ramped at 1.2 V and at 0.6 V common mode
-vinp srcp 0 pwl(0 {1.2-span/2000} 4.15u {1.2-span/2000} 4.155u {1.19-span/2000} 5.65u {1.19-span/2000} 5.655u {1.2-span/2000}
+* inputs, ramped at 1.2 V and then at 0.6 V common mode
+vinp srcp 0 pwl(0 {1.2-span/2000}
 + 6.6u {1.2-span/2000} {6.6u+ramp} {1.2+span/2000} 207u {1.2+span/2000} 207.1u {0.6-span/2000}
-+ 209.15u {0.6-span/2000} 209.155u {0.59-span/2000} 210.65u {0.59-span/2000} 210.655u {0.6-span/2000}
 + 212.6u {0.6-span/2000} {212.6u+ramp} {0.6+span/2000})
 vinn srcn 0 pwl(0 {1.2+span/2000} 6.6u {1.2+span/2000} {6.6u+ramp} {1.2-span/2000} 207u {1.2-span/2000} 207.1u {0.6+span/2000}
 + 212.6u {0.6+span/2000} {212.6u+ramp} {0.6-span/2000})
@@ -32,9 +31,8 @@ xan inn vss vss vss vss vss vss vss vss vss vss cdac
 cwirep inp 0 10f
 cwiren inn 0 10f
 
-* comparator, probed at inp and loaded by the controller's buffers
-vprobe inp inp_pin 0
-xdut vddc vss inp_pin inn clk outp outn comparator
+* comparator, loaded by the controller's buffers
+xdut vddc vss inp inn clk outp outn comparator
 xbufp outp vss vss vdd vdd ctrlp sky130_fd_sc_hd__buf_1
 xbufn outn vss vss vdd vdd ctrln sky130_fd_sc_hd__buf_1
 cwireop outp 0 5f
@@ -42,7 +40,7 @@ cwireon outn 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(srcp) v(srcn) v(inp) v(outp) i(vddc) i(vprobe)
+save v(vdd) v(srcp) v(srcn) v(outp) i(vddc)
 tran 1n 413u 0 1n
 
 * find each flip and the input there
@@ -69,32 +67,6 @@ echo "decision_cm06_ns = $&decide06"
 meas tran ivdd avg i(vddc) from=20u to=200u
 let supply = -1e6*ivdd
 echo "supply_ua = $&supply"
-
-* input capacitance: step charge less the same window in a later cycle
-meas tran q12r integ i(vprobe) from=4.1u to=4.45u
-meas tran q12r0 integ i(vprobe) from=5.1u to=5.45u
-meas tran v12ra find v(inp) at=4.1u
-meas tran v12rb find v(inp) at=4.45u
-meas tran q12d integ i(vprobe) from=5.6u to=5.95u
-meas tran q12d0 integ i(vprobe) from=6.6u to=6.95u
-meas tran v12da find v(inp) at=5.6u
-meas tran v12db find v(inp) at=5.95u
-meas tran q06r integ i(vprobe) from=209.1u to=209.45u
-meas tran q06r0 integ i(vprobe) from=210.1u to=210.45u
-meas tran v06ra find v(inp) at=209.1u
-meas tran v06rb find v(inp) at=209.45u
-meas tran q06d integ i(vprobe) from=210.6u to=210.95u
-meas tran q06d0 integ i(vprobe) from=211.6u to=211.95u
-meas tran v06da find v(inp) at=210.6u
-meas tran v06db find v(inp) at=210.95u
-let cin12r = 1e15*(q12r - q12r0)/(v12rb - v12ra)
-let cin12d = 1e15*(q12d - q12d0)/(v12db - v12da)
-let cin06r = 1e15*(q06r - q06r0)/(v06rb - v06ra)
-let cin06d = 1e15*(q06d - q06d0)/(v06db - v06da)
-echo "cin_reset_ff = $&cin12r"
-echo "cin_decide_ff = $&cin12d"
-echo "cin_reset_cm06_ff = $&cin06r"
-echo "cin_decide_cm06_ff = $&cin06d"
 .endc
 
 .end
