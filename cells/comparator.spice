@@ -3,7 +3,7 @@
 .subckt comparator vdd vss inp inn clk outp outn
 
 * tail
-* A long tail stretches the decision past the 5 ns clock edge (10 to 40 ns at tt), which raises the gain ahead of the latch.
+* A long tail stretches the decision past the 5 ns clock edge (17 to 51 ns at tt), which raises the gain ahead of the latch.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Hold the tail at vdd in reset, so that the input pair is fully off and loads the top plates less.
 xrtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,7 +2,7 @@
 
 ## Comparator decisions followed the time step, not the input
 With 1 to 2 ns maximum steps the StrongARM answered the same way for inputs of either sign up to 10 mV, and the answer changed with the step size. The latch regenerated inside the 5 ns clock edge, so one trapezoidal step jumped straight into a latched state.
-The tail was lengthened (0.42/4 um), so a decision now takes 10 to 40 ns at tt, and every deck with the comparator sets `.option trtol=1` with a 1 ns maximum step. Decisions at ±0.1 mV agree with runs at 0.1 ns steps.
+The tail was lengthened (0.42/4 um), so a decision now takes 17 to 51 ns at tt, and every deck with the comparator sets `.option trtol=1` with a 1 ns maximum step. Decisions at ±0.1 mV agree with runs at 0.1 ns steps.
 
 ## Zero-volt probe on the comparator input stopped the transient
 A series probe measuring the comparator's input charge made ngspice abort with "timestep too small" at a PWL corner late in the run, with either integration method. The cause was not found.
@@ -23,3 +23,9 @@ A 4 um nfet with a 12 um pfet met the 1 kOhm spread at ss, 70 C (779 Ohm) but re
 
 ## Signal-dependent charge injection (open)
 At ±1.1 V the sampled differential is about 2.6 LSB larger than the input, because the pfet's channel charge lands on the high top plate and the nfet's on the low one. The static budget allows 0.5 LSB. Slowing the gate edge helps only when it exceeds about 200 ns, and a narrower pfet trades against the on-resistance spread.
+
+## Context-dependent comparator offset in the conversion check (open)
+At tt and ff the ±60 mV cases decide bit 1 the wrong way. The residue before that decision is -0.40 mV (0.17 LSB), and the comparator answers as for a positive input. The comparator testbench finds +0.09 mV at the same common mode, and a testbench with the same residue after a large decision of either sign, with the kit's buffer on the clock, decides correctly. With 0.1 ns steps the conversion makes the same wrong decision, so it is not a step-size effect. The cause, which needs floating top plates and the drivers, is not yet found. The check passes at ss.
+
+## integ over short windows
+`meas ... integ` of the input probe current returned 1.5 fC over a 120 ns window where `avg` gave 0.46 pA, so the capacitance testbench takes the mean current times the window instead.
