@@ -24,8 +24,9 @@ A 4 um nfet with a 12 um pfet met the 1 kOhm spread at ss, 70 C (779 Ohm) but re
 ## Signal-dependent charge injection (open)
 At ±1.1 V the sampled differential is about 2.6 LSB larger than the input, because the pfet's channel charge lands on the high top plate and the nfet's on the low one. The static budget allows 0.5 LSB. Slowing the gate edge helps only when it exceeds about 200 ns, and a narrower pfet trades against the on-resistance spread.
 
-## Context-dependent comparator offset in the conversion check (open)
-At tt and ff the ±60 mV cases decide bit 1 the wrong way. The residue before that decision is -0.40 mV (0.17 LSB), and the comparator answers as for a positive input. The comparator testbench finds +0.09 mV at the same common mode, and a testbench with the same residue after a large decision of either sign, with the kit's buffer on the clock, decides correctly. With 0.1 ns steps the conversion makes the same wrong decision, so it is not a step-size effect. The cause, which needs floating top plates and the drivers, is not yet found. The check passes at ss.
+## Comparator kick turned differential by soft bottom plates
+At tt and ff the ±60 mV cases decided bit 1 the wrong way on a residue of -0.40 mV, while the comparator testbench showed +0.09 mV of offset and 0.1 ns steps gave the same wrong decision. The evaluation phase kicks both top plates down by several millivolts, and the bottom plates, held through driver resistances that differ between vref and vss and between the two sides, let that common-mode kick through as up to 1.6 mV of differential error.
+The b8 to b5 drivers were made four times wider (b8 8/4 um), which brought the kick's differential part down to a few tenths of a millivolt, and every decision of the ±60 mV cases now agrees with the ideal code.
 
 ## integ over short windows
 `meas ... integ` of the input probe current returned 1.5 fC over a 120 ns window where `avg` gave 0.46 pA, so the capacitance testbench takes the mean current times the window instead.
