@@ -13,7 +13,7 @@ rtl: build/sar_ctrl.vvp
 synth: build/sar_ctrl.v build/sar_ctrl_gates.spice
 
 # Icarus image for d_cosim
-# FUNCTIONAL selects the kit's zero-delay cell models, whose timing versions Icarus can't run.
+# FUNCTIONAL selects the kit's zero-delay cell models, without timing checks.
 build/sar_ctrl.vvp: rtl/sar_ctrl.sv benches/sar_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sar_ctrl_cosim -o $@ \

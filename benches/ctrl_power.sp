@@ -33,8 +33,9 @@ vlo lo_src 0 0
 rlo lo_src lo 10k
 
 * Comparator
-* Toggling every microsecond, it gives alternate decisions and code 341.
-vcmp cmp_src 0 pulse(0 {vdd} 0.7u 5n 5n 995n 2u)
+* It stands still in sleep, as the comparator is not clocked there, and then
+* toggles every microsecond, which gives alternate decisions and code 341.
+vcmp cmp_src 0 pulse(0 {vdd} 14.7u 5n 5n 995n 2u)
 rcmp cmp_src cmp 100
 
 * Quiet count of one conversion
@@ -95,14 +96,16 @@ bcode code_value 0 v=u(v(code0)-vdd/2) + 2*u(v(code1)-vdd/2) + 4*u(v(code2)-vdd/
 save i(vlogic) i(vclk) v(awake) v(valid) v(vdd) v(code_value)
 tran 20n 33u
 
-* Sleep over 12 clock cycles, conversion over 16 from the start of cycle 1
-meas tran i_sleep avg i(vlogic) from=2.25u to=14.25u
+* Sleep over 10 clock cycles, conversion over 16 from the start of cycle 1
+* The sleep window closes before hi starts to rise, because the slow flag edge
+* draws short-circuit current in the gate that it drives.
+meas tran i_sleep avg i(vlogic) from=2.25u to=12.25u
 meas tran i_active avg i(vlogic) from=16.25u to=32.25u
 * Take the clock pins' charge as a CMOS driver would draw it from its supply
 let clock_charge = (abs(i(vclk)) - i(vclk)) / 2
-meas tran i_clock avg clock_charge from=2.25u to=14.25u
+meas tran i_clock avg clock_charge from=2.25u to=12.25u
 meas tran t_awake_rise when v(awake)={vdd/2} rise=1
-meas tran valid_area integ v(valid) from=14.25u to=33u
+meas tran valid_area integ v(valid) from=12.25u to=33u
 meas tran code_active find v(code_value) at=32u
 meas tran supply find v(vdd) at=1u
 
