@@ -6,7 +6,7 @@ With a d_cosim delay of 10 ps, ngspice warned of an output scheduled with an imp
 
 The first rising edge of sample in the sequence check was found at 0.8 ns, because the output bridge starts at zero and sample comes up out of reset. The measure of the sample closing now starts after the wake.
 
-On kit cell transistors the controller's cycle counter stepped on both clock edges and valid never came, although the same gate netlist counted correctly in Icarus. ngspice stepped over a whole 5 ns clock edge in one or two time steps, and its step control let the latches inside the flops resolve to the wrong state within such a step. A charge tolerance of 1e-18 C mended a small counter but not the whole controller. The clock in the current bench is now a PWL with a breakpoint every 0.5 ns along each edge, which gives the right sequence at a third of the cost of a 1 ns step ceiling.
+On kit cell transistors the controller's cycle counter stepped on both clock edges and valid never came, although the same gate netlist counted correctly in Icarus. ngspice stepped over a whole 5 ns clock edge in one or two time steps, and its step control let the latches inside the flops resolve to the wrong state within such a step. A charge tolerance of 1e-18 C mended a small counter but not the whole controller. The clock in the current bench is now a PWL with a breakpoint every 0.5 ns along each edge, which gives the right sequence at a third of the cost of a 1 ns step ceiling, and a sleep current within 2 % of a run with a 0.2 ns ceiling (41.1 against 40.4 nA over three cycles).
 
 The first current run saved every node at a 1 ns step and grew to 3.9 GB. The bench now saves only the vectors that it measures.
 
