@@ -1,0 +1,3 @@
+# Detector and bias design notes
+
+Work in progress: see the failures below.
