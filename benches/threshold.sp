@@ -3,7 +3,7 @@
 .include ../cells/bias.spice
 .include ../cells/detector.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option scale=1e-6 noinit method=gear
+.option scale=1e-6 noinit method=gear reltol=1e-4
 
 * timeline in us: settle, ramps, steps, recovery cases, swings
 .param rate=2 vs=0.019 vt=0.031 vr=0.015 vstep=0.06 vfull=1.1
@@ -73,12 +73,16 @@ tran 1u $&tstop 0 20u
 * idle supply currents, from the settled start
 let ib = -i(vsupb)
 let idt = -i(vsupd)
+let bias_na = -1
+let det_na = -1
 meas tran bias_na avg ib from=150u to=290u
 meas tran det_na avg idt from=150u to=290u
-let bias_current_na = bias_na * 1e9
-let detector_current_na = det_na * 1e9
-echo "bias_current_na = $&bias_current_na"
-echo "detector_current_na = $&detector_current_na"
+if bias_na > 0 & det_na > 0
+  let bias_current_na = bias_na * 1e9
+  let detector_current_na = det_na * 1e9
+  echo "bias_current_na = $&bias_current_na"
+  echo "detector_current_na = $&detector_current_na"
+end
 
 * edges of the flags, one sample late at most
 let n = length(time)
