@@ -97,8 +97,9 @@ xrzsp_19 rzsp_18 rzsp_19 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xrzsp_20 rzsp_19 szp vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xpzp zp vp szp vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* positive half: Z clamp a few hundred mV above vp, for the open loop
+* positive half: Z and Y clamps for the open loop, off near the working point
 xczp vss vp zp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcyp vss q yp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * positive half: degenerated shunt and its copy
 xrs2p_1 vdd rs2p_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
@@ -188,8 +189,9 @@ xrzsn_19 rzsn_18 rzsn_19 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xrzsn_20 rzsn_19 szn vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xpzn zn vp szn vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* negative half: Z clamp a few hundred mV above vp, for the open loop
+* negative half: Z and Y clamps for the open loop, off near the working point
 xczn vss vp zn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcyn vss q yn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * negative half: degenerated shunt and its copy
 xrs2n_1 vdd rs2n_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
