@@ -5,6 +5,9 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option scale=1e-6 noinit method=gear reltol=1e-4
 
+* Gear steps and a tight reltol keep the res_xhigh_po strings out of their
+* false solution (thousands of volts) at the flag edges.
+
 * timeline in us: settle, ramps, steps, recovery cases, swings
 .param rate=2 vs=0.019 vt=0.031 vr=0.015 vstep=0.06 vfull=1.1
 .param tup={(vt-vs)/rate*1e6} tdn={(vt-vr)/rate*1e6}
@@ -137,11 +140,10 @@ if trip_h > 0 & rel_h > 0 & trip_l > 0 & rel_l > 0
   echo "hysteresis_mv = $&hysteresis_mv"
 end
 
-* flag delays: each start time, the flag it asks for, and its group
-* (0 the plain steps, 1 the recovery cases and swings)
+* flag delays: each start time and the flag it asks for; the first two
+* are the plain steps, the rest the recovery cases and swings
 let starts = vector(13)
 let flags = vector(13)
-let groups = vector(13)
 let starts[0] = ts
 let starts[1] = ts + 250
 let starts[2] = tc
@@ -168,13 +170,11 @@ let flags[9] = 1
 let flags[10] = 1
 let flags[11] = 0
 let flags[12] = 1
-let groups[0] = 0
-let groups[1] = 0
 let worst = vector(2) * 0
 let missing = vector(2) * 0
 let k = 0
 while k < 13
-  let g = groups[k]
+  let g = 0
   if k > 1
     let g = 1
   end

@@ -52,7 +52,7 @@ xrpr_18 rpr_17 rpr_18 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xrpr_19 rpr_18 rpr_19 vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xrpr_20 rpr_19 spr vss sky130_fd_pr__res_xhigh_po_0p35 l=135.8
 xppr vp vp spr vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcp vp vb3 ypr vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcq vp vb3 ypr vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnp ypr iz vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * hold vp and vb3 still while the flags switch
