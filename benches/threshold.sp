@@ -3,10 +3,10 @@
 .include ../cells/bias.spice
 .include ../cells/detector.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option scale=1e-6 noinit method=gear reltol=1e-4
+.option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15
 
-* Gear steps and a tight reltol keep the res_xhigh_po strings out of their
-* false solution (thousands of volts) at the flag edges.
+* Gear steps, a tight reltol and a 1 fA abstol keep the res_xhigh_po strings
+* out of their false solution (thousands of volts) at the flag edges.
 
 * timeline in us: settle, ramps, steps, recovery cases, swings
 .param rate=2 vs=0.019 vt=0.031 vr=0.015 vstep=0.06 vfull=1.1

@@ -18,14 +18,14 @@ These are schematic figures from `signoff sim signoff/eggwake.toml threshold --c
 | Detector supply current (nA) | 40.0 | 34.9 | 47.1 |
 | trip_high_mv | 25.08 | 24.73 | 27.14 |
 | trip_low_mv | 25.08 | 24.73 | 27.14 |
-| hysteresis_mv | 3.19 | 3.20 | 3.61 |
+| hysteresis_mv | 3.19 | 3.22 | 3.62 |
 | delay_us | 23.7 | 27.4 | 20.2 |
 | recovery_us | 24.0 | 28.7 | 20.2 |
 | spurious_flags | 0 | 0 | 0 |
 
 The supply currents are averaged over the settled start of the transient. The trips are read on ramps of 2 mV/ms, which read about 0.7 mV above the static trip at tt (a DC sweep gives 24.3 mV).
 
-Over 20 seeded mismatch samples at tt (`--samples 20`), trip_high_mv spans 22.67 to 29.14 mV (σ 1.56 mV). trip_low_mv spans 21.23 to 28.62 mV (σ 1.83 mV) in 19 samples. Sample 15 printed no trip_low_mv, because its transient fell into the false res_xhigh_po solution at the positive release (see the open items), so the low mismatch row is not met as run. recovery_us is missing in samples 4, 6, 14, 15 and 20, reads above 25 µs in six samples (26.8 µs at most), and sample 14 counts one spurious flag.
+Over 20 seeded mismatch samples at tt (`--samples 20`), trip_high_mv spans 22.67 to 29.14 mV (σ 1.56 mV) and trip_low_mv spans 21.23 to 28.62 mV (σ 1.83 mV over 19 samples). That set ran before the bench had its 1 fA abstol, and five of its transients (samples 4, 6, 14, 15 and 20) fell into the false res_xhigh_po solution described below. Sample 15 lost its trip_low_mv, and the others lost recovery_us or counted a spurious flag. Each of the five was rerun alone with the final bench and then printed every figure with no spurious flag. Sample 15 gives a trip_low_mv of 26.26 mV, and the recovery_us of the five lies between 24.2 and 25.5 µs. Over the set, recovery_us exceeds 25 µs in seven samples (26.8 µs at most).
 
 With the planted fault (each M1's well at vdd), the trip moves from 25.08 to 29.85 mV at tt, which is still inside 19 to 31 mV. At ff it leaves the ramp's range (above 31 mV), so no trip is printed and wake_threshold_high fails at that corner.
 
@@ -50,4 +50,4 @@ A 30 kHz sine of 70 mV amplitude (differential) at ss, run once outside the benc
 - The 60 mV step takes 23.7 µs at tt and 27.4 µs at ss, against 18 µs in the latency budget.
 - The ff trip reads 2 mV above tt on the ramp, while a DC sweep at ff (run with the earlier, stronger Z clamp) gave 23.7 mV, so the ramp lag at ff needs a look.
 - The planted fault is caught at ff only (29.85 mV at tt).
-- A transient can still converge to the false res_xhigh_po solution at a flag edge. In one mismatch sample the degeneration strings of M2 (negative half) and of the copy (positive half) jumped to ±2000 V at the moment the first inverter began to switch. Gear integration with reltol = 1e-4 avoids it at the three corners, and trapezoidal integration with the same reltol avoided it in those samples but not at tt. In the final 20-sample set it struck sample 15 at the positive release and left the recovery figures of a few other samples unprinted.
+- The false res_xhigh_po solution was last seen in mismatch samples run without the 1 fA abstol. In those cases the degeneration strings of M2 (negative half) and of the copy (positive half) jumped to ±2000 V at the moment the first inverter began to switch. The final bench avoided it at the three corners and in the five samples that showed it, but the 20-sample set has not been rerun with it.
