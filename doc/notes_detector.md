@@ -35,7 +35,7 @@ A 30 kHz sine of 70 mV amplitude (differential) at ss, run once outside the benc
 
 - The comparison sink without a cascode changed by about 12 % per volt of drain voltage (L = 20 µm, weak inversion), so the comparison node settled resistively and the flag tripped about 8 mV late on a ramp. The 1.45·IZ sink is now cascoded from vb3, and the first inverter has a low threshold.
 - The first starved inverter switched near 1.0 V, because its PMOS starving device carried more than the NMOS one. A stack of two 0.42/20 µm PMOS devices and an lvt input device put the threshold near 0.37 V at tt, just above where the cascoded sink saturates.
-- A transient converged at a flag edge to a false solution of res_xhigh_po. Internal nodes of a degeneration string reached ±1e5 V, where the unit's voltage coefficient makes it negative, and the detector latched with both flags high. The bench now uses Gear integration with reltol = 1e-4, and the release chatter that provoked it was removed. Three of the 20 mismatch samples still show it (see the open items).
+- A transient converged at a flag edge to a false solution of res_xhigh_po. Internal nodes of a degeneration string reached ±1e5 V, where the unit's voltage coefficient makes it negative, and the detector latched with both flags high. The bench now uses Gear integration with reltol = 1e-4 and abstol = 1e-15, and the release chatter that provoked it was removed. With the tight reltol alone it still struck five of 20 mismatch samples (see the open items).
 - The release chattered three times, because the node between the switch and the stacked hysteresis devices floated up to 1 V while the switch was open and dumped its charge when it closed. The switch now sits on the drain side of the stack, so every node under it is held at vss.
 - Flag edges kicked vp and vb3 through the gate-drain capacitance of the starving devices and of the comparison cascode, which moved both Z nodes by 30 to 50 mV. A 1 pF MIM capacitor now holds each of vp and vb3.
 - After +60 mV held 200 µs, the far half's Z climbed to 1.67 V at tt. The opposite step 10 µs after the return took 30 µs, and a spurious hi pulse followed the return to zero. The Z clamp now holds Z within about 0.3 V of its working point, and those cases are flagged within about 24 µs at tt.
