@@ -6,7 +6,18 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export PDK_ROOT
 
-.PHONY: rtl synth
+.PHONY: all views rtl synth cdac test clean
+
+# Build every view, then run the wake bench at tt
+all: views
+	signoff sim signoff/eggwake.toml wake --corner tt --samples 0 --out build/wake_tt
+	@grep -h "^code_pos\|^code_neg\|^latency_us\|^function_ok" build/wake_tt/spec/wake/tt/run.log
+
+views: rtl synth cdac
+
+# Build every view, then sign off
+test: views
+	signoff run signoff/eggwake.toml
 
 rtl: build/sar_ctrl.vvp
 
@@ -26,3 +37,13 @@ build/sar_ctrl.v: rtl/sar_ctrl.sv flow/synth.tcl
 
 build/sar_ctrl_gates.spice: build/sar_ctrl.v flow/gates2spice.tcl
 	tclsh flow/gates2spice.tcl $< $(KIT_SPICE) $@
+
+# Capacitor array, typed out again for the rebuilt check
+cdac: build/cdac.spice
+
+build/cdac.spice: cells/cdac.tcl
+	mkdir -p build
+	tclsh cells/cdac.tcl $@
+
+clean:
+	rm -rf build

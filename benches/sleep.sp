@@ -16,9 +16,18 @@ Rvref vref_src vref 50
 Vu0 u0_src 0 {u0}
 Ru0 u0_src u0 10k
 
-* clock keeps running in sleep
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* clock, 1 MHz, running in sleep too with 5 ns edges
+* The edges are written out point by point, so that every clock edge is a run of
+* breakpoints. With plain pulse edges the time step spans a whole edge and the
+* kit flops can settle into the wrong state.
+Vclk clk_src 0 pwl(0n 0 500n 0 500.5n {0.1*vdd} 501n {0.2*vdd} 501.5n {0.3*vdd} 502n {0.4*vdd}
++ 502.5n {0.5*vdd} 503n {0.6*vdd} 503.5n {0.7*vdd} 504n {0.8*vdd} 504.5n {0.9*vdd} 505n {vdd}
++ 506n {vdd} 507n {vdd} 508n {vdd} 510n {vdd} 512n {vdd} 515n {vdd} 985n {vdd} 985.5n {0.9*vdd}
++ 986n {0.8*vdd} 986.5n {0.7*vdd} 987n {0.6*vdd} 987.5n {0.5*vdd} 988n {0.4*vdd}
++ 988.5n {0.3*vdd} 989n {0.2*vdd} 989.5n {0.1*vdd} 990n 0 991n 0 992n 0 993n 0 995n 0 997n 0
++ 1000n 0) r=0
 Rclk clk_src clk 100
+
 Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_n 100
 Vqe0 quiet_exp0 0 {vdd}
@@ -43,6 +52,10 @@ Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_ex
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid awake
 + sar_ctrl_gates
+
+* KLU finds the operating point of the analog and the kit cells together, where
+* the default solver falls back to a transient start that leaves the bias off.
+.option klu
 
 .control
 save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(awake) v(vdd)

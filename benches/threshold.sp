@@ -9,7 +9,7 @@
 * out of their false solution (thousands of volts) at the flag edges.
 
 * timeline in us: settle, ramps, steps, recovery cases, swings
-.param rate=2 vs=0.019 vt=0.031 vr=0.015 vstep=0.06 vfull=1.1
+.param rate=2 vs=0.019 vt=0.036 vr=0.015 vstep=0.06 vfull=1.1
 .param tup={(vt-vs)/rate*1e6} tdn={(vt-vr)/rate*1e6}
 .param ta=300 tb={ta+tup+tdn+101} ts={tb+tup+tdn+101}
 .param tc={ts+500} te={tc+2120} tend={te+650}

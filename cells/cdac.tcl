@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # Capacitor array netlist
 
+# write beside this script unless another path is given
 set path [file join [file dirname [info script]] cdac.spice]
+if {$argc > 0} {
+    set path [lindex $argv 0]
+}
 set unit "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 set out [open $path w]
 

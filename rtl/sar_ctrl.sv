@@ -35,10 +35,21 @@ module sar_ctrl (
   // Keep awake in the enable so that the clock never stops inside a conversion.
   logic gclk;
 
+  logic gclk_gate;
+
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (clk),
     .GATE (flag_sync | awake),
-    .GCLK (gclk)
+    .GCLK (gclk_gate)
+  );
+
+  // Buffer the gated clock
+  // The gate alone gives its 54 flops edges of several ns, and the counter then
+  // races through its own hold time. The routed block replaces this buffer with
+  // its clock tree, which is off in sleep like this one.
+  sky130_fd_sc_hd__clkbuf_8 gclk_buffer (
+    .A (gclk_gate),
+    .X (gclk)
   );
 
   // Sequencer state, rising edges of the gated clock
