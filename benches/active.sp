@@ -62,7 +62,7 @@ Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_ex
 
 .control
 save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(valid) v(vdd)
-tran 10n 80u
+tran 10n 62u
 
 * average over exactly two conversions, valid edge to valid edge
 let half = v(vdd)[0] / 2
