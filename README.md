@@ -24,11 +24,48 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet) with the kit's device models, estimated wire loads and junction areas. No figure comes from the model or from an extracted layout. RUN_NAME
+All figures below come from the schematic (no block is drawn yet) with the kit's device models, estimated wire loads and junction areas. No figure comes from the model or from an extracted layout. They were made by `make test` (that is, `signoff run signoff/eggwake.toml`) on a clean clone on 2026-12-25, and each is the figure that run printed for its row and corner.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| wake_threshold_high | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
+| wake_threshold_low | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
+| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | MC_HIGH | | | pending |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | MC_LOW | | | pending |
+| hysteresis (stretch) | 2 to 4 mV | 3.19 | 3.22 | 3.62 | met |
+| main_function_typical | 1 | 1 | | | met |
+| main_function | 1 | 1 | 1 | 1 | met |
+| sleep_current | at most 250 nA, tt | 95.7 (logic 40.9) | | | met |
+| wake_latency | at most 50 µs | 36.5 | 40.5 | 32.5 | met |
+| static_accuracy | at most 8 LSB | 5 | 3 | 6 | met |
+| active_current | at most 5 µA, tt | 1.43 (logic 1.01, reference 0.21) | | | met |
+| bias_loop_stability | at least 45° | | | | pending, no bench |
+| follower_loop_stability | at least 45° | | | | pending, no bench |
+| bias_startup | at most 1000 µs | | | | pending, no bench (see below) |
+| model_agreement | at most 2 LSB | | | | pending, no model |
+| enob | at least 9.0 bit, ss 70 C | | | | pending, no model |
+| dnl (stretch) | at most 0.5 LSB | | | | not measured, no model |
+| logic_bench, logic_reset | 0 | | | | pending, not built |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | 0 ns, 0 ns, 0 | | | | pending, no flow |
+
+The project's configuration adds four rows of its own.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| detector_recovery | at most 25 µs | 24.3 | 28.9 | 20.2 | pending (ss) |
+| detector_spurious_flags | 0 | 0 | 0 | 0 | met |
+| comparator_offset | 3σ at most 5.2 mV, 20 samples at tt | 4.03 | | | met |
+| sampler_ron_spread | at most 1 kΩ, ss 70 C | | 779 | | met |
+
 
 A row marked pending is listed in signoff/pending with its measured figure. The verdict of the last run was SIGNOFF OPEN: every failing item is on that list. Only SIGNOFF PASS is signed off.
+
+## Open points
+
+- Start-up from zero does not work yet. Run once from a 10 µs supply ramp, the bias stayed off at ss and the detector settled in wrong states at tt and ff. The same weakness lets the operating point of some mismatch draws fall into a zero-current state, and sample 3 of the threshold set gets no operating point at all, so both mismatch rows stay pending.
+- The detector needs 24 µs at tt and 27.6 µs at ss to flag a 60 mV step, against 18 µs in the latency budget, and it recovers in 28.9 µs at ss after its far half was driven open. The wake latency still meets 50 µs at every corner.
+- The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V, so the static error reaches 6 LSB at ff of the 8 LSB allowed before any comparator offset.
+- No block is drawn, and the model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
 
 ## Pins
 

@@ -24,6 +24,10 @@ Each entry is a failure met while the first transistor cut was designed, with it
 
 **Whole-macro benches too slow.** With every degeneration drawn as a string of 20 units, the detector alone took 70 s for 60 µs of a 10 ns-step transient, almost all of it in the resistor model's load, and the wake bench did not finish within its 30-minute limit. Each string is now one element of twenty unit lengths (RZ and R0 stay as units, because their ratio sets the trip). The detector takes 14 s for the same 60 µs and the threshold bench 26 s instead of about 100 s, with the same trips. Netgen merges series resistors, so a drawn string of units still matches the single element.
 
+**Bias start-up (open).** Sample 3 of the 20-sample threshold set got no operating point, because gmin stepping drove a res_xhigh_po element to 1.9e183 V. With KLU the sample converged, but the ss corner then settled with the bias off (0.08 nA), and a 1e15 Ω shunt on every node left sample 3 itself with the bias off. Nodesets at the working point did not change either result. Started from a 10 µs supply ramp, the bias stayed off at ss (0.9 nA), because the tail follower from vdd lifts the OTA tail only to about vpb minus an NMOS threshold, which at ss leaves the PMOS pair below its own threshold. Each of the following mended one case and broke another, so none was kept. An lvt follower from vpb to the OTA output gf started the bias from the ramp and cleared all twenty samples, but leaked 5 nA into the bias at ff, 70 C and moved the ff trip to 31.8 mV. The same follower with a standard 0.42/20 µm device cleared the twenty samples and held ff at 27.9 mV, but the ss operating point then overflowed in the resistor model. An lvt tail follower left at least one sample with the bias off (0.6 nA) and four negative trips of the set outside 19 to 31 mV. The detector also settled in wrong states at tt and ff after the ramp. The start-up row and both mismatch rows stay open.
+
+**Current benches started with the bias off.** The sleep and active benches carry the controller's 2,800 kit-cell transistors, and with the default solver their operating point fell back to a transient start that left the bias off, so the macro never woke. With KLU the operating point converges at the sleep input. At the active bench's 0.3 V input it still failed, so that bench finds its operating point inside the window and then steps the input out, as in use.
+
 ## Converter
 
 **Comparator decisions followed the time step.** With 1 to 2 ns maximum steps the StrongARM answered the same way for inputs of either sign up to 10 mV, because the latch regenerated inside the 5 ns clock edge and one trapezoidal step jumped into a latched state. The tail was lengthened (0.42/4 µm), so a decision takes 17 to 51 ns at tt. The comparator's own benches set trtol = 1 with a 1 ns maximum step, and their decisions at ±0.1 mV agree with runs at 0.1 ns steps.
