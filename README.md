@@ -30,8 +30,8 @@ All figures below come from the schematic (no block is drawn yet) with the kit's
 |---|---|---|---|---|---|
 | wake_threshold_high | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
 | wake_threshold_low | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
-| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | MC_HIGH | | | pending |
-| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | MC_LOW | | | pending |
+| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 20.7 to 28.0 over 19 samples; sample 3 has no operating point | | | pending |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 22.0 to 31.2 over 19 samples (sample 7 misses); sample 3 has no operating point | | | pending |
 | hysteresis (stretch) | 2 to 4 mV | 3.19 | 3.22 | 3.62 | met |
 | main_function_typical | 1 | 1 | | | met |
 | main_function | 1 | 1 | 1 | 1 | met |
@@ -62,7 +62,7 @@ A row marked pending is listed in signoff/pending with its measured figure. The 
 
 ## Open points
 
-- Start-up from zero does not work yet. Run once from a 10 µs supply ramp, the bias stayed off at ss and the detector settled in wrong states at tt and ff. The same weakness lets the operating point of some mismatch draws fall into a zero-current state, and sample 3 of the threshold set gets no operating point at all, so both mismatch rows stay pending.
+- Start-up from zero does not work yet. Run once from a 10 µs supply ramp, the bias stayed off at ss and the detector settled in wrong states at tt and ff. The same weakness lets the operating point of some mismatch draws fall into a zero-current state, and sample 3 of the threshold set gets no operating point at all, so both mismatch rows stay pending. Sample 7 of the same set trips at −31.2 mV, just outside the limit, so the trip spread (σ about 2 mV) is also wider than the 1.45 mV budget.
 - The detector needs 24 µs at tt and 27.6 µs at ss to flag a 60 mV step, against 18 µs in the latency budget, and it recovers in 28.9 µs at ss after its far half was driven open. The wake latency still meets 50 µs at every corner.
 - The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V, so the static error reaches 6 LSB at ff of the 8 LSB allowed before any comparator offset.
 - No block is drawn, and the model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
@@ -95,7 +95,7 @@ A conversion is quiet when both flags stayed low during all of its cycles and it
 The project needs the machine's own tools: `signoff` (the sign-off command, which judges every figure against the specification table), ngspice 45 with the XSPICE d_cosim code model and the Icarus plug-in, Icarus Verilog, Yosys with read_slang, tclsh, GNU make and patch, and the sky130A kit under `PDK_ROOT` (default /opt/pdk).
 
 - `make` builds every view (the controller's Icarus image, its synthesised netlist and the SPICE netlist of its kit cells, the capacitor array) and runs the wake bench at tt, printing its codes and latency.
-- `make test` builds everything from source and runs `signoff run signoff/eggwake.toml` whole. Its last line is the verdict. Only SIGNOFF PASS is signed off. CI_TIME
+- `make test` builds everything from source and runs `signoff run signoff/eggwake.toml` whole. Its last line is the verdict. Only SIGNOFF PASS is signed off. On eight cores `make test` took 980 s (16 minutes) on a clean clone on 2026-12-25, and .ci/run adds well under a minute for its package checks.
 
 ## Folders
 
