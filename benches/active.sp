@@ -1,5 +1,4 @@
 * eggwake_sar active current bench
-.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
@@ -56,13 +55,20 @@ Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_ex
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid awake
 + sar_ctrl_gates
 
-* KLU finds the operating point of the analog and the kit cells together, where
-* the default solver falls back to a transient start that leaves the bias off.
-.option klu
+
+.csparam u0v={u0}
 
 .control
-save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(valid) v(vdd)
+save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(valid) v(vdd) v(xanalog.xdetector.s0)
 tran 10n 62u
+
+* working state: IZ within 5 % of U0/R0 from 20 us on
+meas tran s0_min min v(xanalog.xdetector.s0) from=20u to=62u
+meas tran s0_max max v(xanalog.xdetector.s0) from=20u to=62u
+let bias_ok = (s0_min gt 0.95 * u0v) * (s0_max lt 1.05 * u0v)
+if bias_ok = 0
+  echo "check: the detector's bias is not at its working point (v(s0) $&s0_min to $&s0_max V)"
+end
 
 * average over exactly two conversions, valid edge to valid edge
 let half = v(vdd)[0] / 2
@@ -71,7 +77,7 @@ let t_third = -1
 meas tran t_first when v(valid)=$&half rise=1
 meas tran t_third when v(valid)=$&half rise=3
 if t_third > t_first
-  if t_first > 0
+  if t_first > 0 & bias_ok = 1
     meas tran i_vdd avg i(Vvdd) from=$&t_first to=$&t_third
     meas tran i_logic avg i(Vvdd_logic) from=$&t_first to=$&t_third
     meas tran i_vref avg i(Vvref) from=$&t_first to=$&t_third

@@ -1,5 +1,4 @@
 * eggwake_sar sleep current bench
-.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
@@ -53,13 +52,20 @@ Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_ex
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid awake
 + sar_ctrl_gates
 
-* KLU finds the operating point of the analog and the kit cells together, where
-* the default solver falls back to a transient start that leaves the bias off.
-.option klu
+
+.csparam u0v={u0}
 
 .control
-save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(awake) v(vdd)
+save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(awake) v(vdd) v(xanalog.xdetector.s0)
 tran 10n 40u
+
+* working state: IZ within 5 % of U0/R0 over the whole window
+meas tran s0_min min v(xanalog.xdetector.s0) from=20u to=40u
+meas tran s0_max max v(xanalog.xdetector.s0) from=20u to=40u
+let bias_ok = (s0_min gt 0.95 * u0v) * (s0_max lt 1.05 * u0v)
+if bias_ok = 0
+  echo "check: the detector's bias is not at its working point (v(s0) $&s0_min to $&s0_max V)"
+end
 
 * average over twenty clock cycles, after reset and settling
 meas tran i_vdd avg i(Vvdd) from=20u to=40u
@@ -76,7 +82,7 @@ let logic_na = -i_logic * 1e9
 let total_na = analog_na + logic_na
 echo "analog_na = $&analog_na"
 echo "logic_na = $&logic_na"
-if awake_max < half
+if awake_max < half & bias_ok = 1
   echo "current_na = $&total_na"
 end
 .endc

@@ -1,5 +1,4 @@
 * eggwake_sar wake bench
-.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice

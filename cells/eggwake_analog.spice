@@ -6,8 +6,7 @@
 + hi lo outp outn
 
 * wake path
-Xbias vdd vss u0 iz bias
-Xdetector vdd vss vinp vinn iz hi lo detector
+Xdetector vdd vss u0 vinp vinn hi lo detector
 
 * top-plate samplers
 Xsampler_p vdd vss vinp top_p sample sampler
@@ -28,7 +27,6 @@ Xcomparator vdd vss top_p top_n cmp_clk outp outn comparator
 * sampler, about 60 um of met3 each at 0.1 fF/um.
 Ctop_p top_p vss 6f
 Ctop_n top_n vss 6f
-Ciz iz vss 5f
 Chi hi vss 10f
 Clo lo vss 10f
 Csample sample vss 15f
