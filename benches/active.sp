@@ -35,12 +35,10 @@ Vqe1 quiet_exp1 0 0
 Vqe2 quiet_exp2 0 0
 Vqe3 quiet_exp3 0 0
 
-* modelled sensor, stepping out of the window so the macro keeps converting
-* The operating point is found inside the window, where it converges, and the
-* step then wakes the macro as in use.
+* modelled sensor, outside the window from the start, so the macro keeps converting
 .param vcm=0.6 vd=0.3
-Vsp sp 0 pwl(0 {vcm} 2u {vcm} 3u {vcm+vd/2})
-Vsn sn 0 pwl(0 {vcm} 2u {vcm} 3u {vcm-vd/2})
+Vsp sp 0 {vcm+vd/2}
+Vsn sn 0 {vcm-vd/2}
 Rsp sp vinp 10k
 Rsn sn vinn 10k
 
@@ -57,6 +55,10 @@ Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_ex
 
 
 .csparam u0v={u0}
+
+* KLU only for speed: with the sparse solver this run did not finish in 30
+* minutes at tt. The current is printed only with the bias at its working point.
+.option klu
 
 .control
 save i(Vvdd) i(Vvdd_logic) i(Vvref) i(Vu0) v(valid) v(vdd) v(xanalog.xdetector.s0)

@@ -1,0 +1,103 @@
+* eggwake_sar full-scale accuracy bench
+.include ../cells/detector.spice
+.include ../cells/sampler.spice
+.include ../cells/cdac.spice
+.include ../cells/drivers.spice
+.include ../cells/comparator.spice
+.include ../cells/eggwake_analog.spice
+.include sar_ctrl_rtl.spice
+
+* supplies and references
+Vvdd vdd 0 {vdd}
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 50
+Vu0 u0_src 0 {u0}
+Ru0 u0_src u0 10k
+
+* clock, reset and quiet count (2 conversions)
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
+Rrst rst_src rst_n 100
+Vqe0 quiet_exp0 0 {vdd}
+Vqe1 quiet_exp1 0 0
+Vqe2 quiet_exp2 0 0
+Vqe3 quiet_exp3 0 0
+
+* modelled sensor: the two full-scale levels of 50 us each, from 10 us
+.param vcm=0.6
+.param l1=1.1 l2=-1.1
+Vsp sp 0 pwl(0 {vcm} 10u {vcm} 11u {vcm+l1/2} 60u {vcm+l1/2} 61u {vcm+l2/2})
+Vsn sn 0 pwl(0 {vcm} 10u {vcm} 11u {vcm-l1/2} 60u {vcm-l1/2} 61u {vcm-l2/2})
+Rsp sp vinp 10k
+Rsn sn vinn 10k
+
+* macro
+Xanalog vdd 0 vref u0 vinp vinn sample cmp_clk
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
++ hi lo outp outn eggwake_analog
+Xctrl vdd 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_exp3
++ sample cmp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid awake unknown
++ sar_ctrl_rtl
+
+* controller input loads, as the synthesised netlist presents them
+Xload_hi hi 0 0 vdd vdd load_hi sky130_fd_sc_hd__buf_1
+Xload_lo lo 0 0 vdd vdd load_lo sky130_fd_sc_hd__buf_1
+Xload_outp outp 0 0 vdd vdd load_outp sky130_fd_sc_hd__buf_1
+Xload_outn outn 0 0 vdd vdd load_outn sky130_fd_sc_hd__buf_1
+
+* code as one number, for the measurements only
+Bcode code 0 V = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++ + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9)) / {vdd}
+
+.control
+save v(valid) v(code) v(unknown) v(vdd)
+tran 10n 110u
+
+let half = v(vdd)[0] / 2
+let lsb = 2 * 1.2 / 1024
+let levels = vector(2)
+let levels[0] = 1.1
+let levels[1] = -1.1
+let worst = 0
+let missing = 0
+let index = 0
+
+* take the last code of each level, 34 to 50 us after its edge
+repeat 2
+  let t_from = 10e-6 + 50e-6 * index + 34e-6
+  let t_to = t_from + 16e-6
+  let t_valid = -1
+  meas tran t_valid when v(valid)=$&half rise=1 from=$&t_from to=$&t_to
+  if t_valid > 0
+    let t_read = t_valid + 0.5e-6
+    meas tran code_read find v(code) at=$&t_read
+    let code_level = floor(code_read + 0.5)
+    let level = levels[index]
+    let ideal = floor(level / lsb) + 512
+    let error = abs(code_level - ideal)
+    echo "level $&index: code $&code_level, ideal $&ideal"
+    if error > worst
+      let worst = error
+    end
+  else
+    echo "check: no valid code at level $&index"
+    let missing = missing + 1
+  end
+  let index = index + 1
+end
+
+meas tran unknown_max max v(unknown) from=3u to=110u
+if unknown_max > half
+  echo "check: an unknown value reached the controller's outputs"
+  let missing = missing + 1
+end
+if missing > 0
+  let worst = 1024
+end
+echo "error_lsb = $&worst"
+.endc
+.end
