@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export PDK_ROOT
 
-.PHONY: all views rtl synth cdac test clean
+.PHONY: all views rtl synth cdac layout test clean crossings
 
 # Build every view, then run the wake bench at tt
 all: views
@@ -44,6 +44,30 @@ cdac: build/cdac.spice
 build/cdac.spice: cells/cdac.tcl
 	mkdir -p build
 	tclsh cells/cdac.tcl $@
+
+# Detector layout from the kit's generators, and its plot
+layout: build/layout/detector.gds doc/detector_layout.png
+
+build/layout/detector.gds: layout/detector.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/detector.tcl
+
+doc/detector_layout.png: build/layout/detector.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Shortest bench of each block at the crossings of process, supply, temperature
+# and passives that the specification's ranges allow
+CROSSINGS := ff_low_hot ss_low_hot ss_high_cold ff_high_cold ss_passives_low ff_passives_high
+CROSSING_BENCHES := startup threshold sampler comparator convert
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).txt))
+
+crossings: views $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS) | grep -v "^Not a sign-off"
+
+build/crossings/%.txt: crossings/eggwake_crossings.toml
+	mkdir -p $(dir $@)
+	signoff sim crossings/eggwake_crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	  --samples 0 --out build/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@
 
 clean:
 	rm -rf build

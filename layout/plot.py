@@ -1,0 +1,21 @@
+# Layout plot
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                      "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# Render every level with the kit's layer colours
+print(f"plot: reading {gds}")
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1300)
+print(f"plot: wrote {png} ({os.path.getsize(png)} bytes)")
