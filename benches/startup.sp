@@ -65,6 +65,17 @@ let vdd_end = v(vddd)[n-1]
 let startup_vsg_mv = (vdd_end - sen_end) * 1e3
 echo "end of run: v(s0) = $&s0_end V, zp = $&zp_end V, zn = $&zn_end V, hi = $&hi_end V, lo = $&lo_end V"
 echo "startup_vsg_mv = $&startup_vsg_mv"
+
+* flag pulses while the detector settles, which a controller out of reset
+* would take as a wake
+let hup = v(hi) gt half
+let lup = v(lo) gt half
+let flag_rises = floor(mean((hup[1,n-1] - hup[0,n-2]) gt 0.5) * (n - 1) + 0.5)
+let flag_rises = flag_rises + floor(mean((lup[1,n-1] - lup[0,n-2]) gt 0.5) * (n - 1) + 0.5)
+let rise_times = time[1,n-1] * (((hup[1,n-1] - hup[0,n-2]) gt 0.5) + ((lup[1,n-1] - lup[0,n-2]) gt 0.5))
+let last_rise_us = vecmax(rise_times) * 1e6 - tmin
+echo "flag_rises = $&flag_rises"
+echo "last_flag_rise_us = $&last_rise_us"
 if bad[n-1] = 0
   let settle_us = tbad * 1e6 - tmin
   if settle_us < 0
