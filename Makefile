@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+PYTHON_EXE ?= /opt/eda/bin/python3
+
 export PDK_ROOT
 
 .PHONY: all views rtl synth cdac layout test clean crossings
@@ -15,9 +17,12 @@ all: views
 
 views: rtl synth cdac
 
-# Build every view, then sign off
-test: views
-	signoff run signoff/eggwake.toml
+# Build every view, then sign off the drawn detector and the macro
+test: views build/layout/detector.gds
+	status=0; \
+	signoff run signoff/detector.toml || status=1; \
+	signoff run signoff/eggwake.toml || status=1; \
+	exit $$status
 
 rtl: build/sar_ctrl.vvp
 
@@ -57,7 +62,7 @@ doc/detector_layout.png: build/layout/detector.gds layout/plot.py
 
 # Shortest bench of each block at the crossings of process, supply, temperature
 # and passives that the specification's ranges allow
-CROSSINGS := ff_low_hot ss_low_hot ss_high_cold ff_high_cold ss_passives_low ff_passives_high
+CROSSINGS := ff_low_hot ff_low_cold ss_low_hot ss_high_cold ff_high_cold ss_passives_low ff_passives_high
 CROSSING_BENCHES := startup threshold sampler comparator convert
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).txt))
 

@@ -2,10 +2,15 @@
 .include header.spice
 .include detector_loops.spice
 .option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15 keepopinfo klu
+.option noopiter rshunt=1e15
 .csparam supply={vdd}
 
 * KLU is used because the sparse solver's gmin stepping can overflow in the
-* res_xhigh_po model (an ngspice error) where a flag is about to trip.
+* res_xhigh_po model (an ngspice error) where a flag is about to trip. For the
+* same reason the operating point skips its first plain Newton attempt, and a
+* 1e15 ohm shunt on every node keeps the strings from running away. A 1e12 ohm
+* shunt lowered the follower's margin at ff from 47 to 31 degrees, because Z is
+* a node of teraohms.
 
 * The loops are opened by benches/stability.tcl, which writes detector_loops:
 * the detector with the gate of the follower xmf on gf_gate and the gates of
@@ -25,9 +30,8 @@ rsn sn vinn 10k
 * detector with its loops opened
 xdet vdd 0 u0 vinp vinn hi lo gf gf_gate zp zp_gates zn zn_gates xp xn s0 detector_loops
 
-* well and wiring on each X, estimated
-cwellp xp 0 100f
-cwelln xn 0 100f
+* well and wiring on each X, estimated for a schematic detector
+.include loads.spice
 
 * flag wires
 chi hi 0 5f

@@ -132,6 +132,27 @@ foreach words $body_cards {
 puts $handle ".ends detector_loops"
 close $handle
 
+# estimate X's well and wiring on a schematic only
+# An extracted detector carries capacitor cards of its own, and its X and well
+# capacitance is then already in the netlist.
+set extracted 0
+foreach words $body_cards {
+    if {[string match {c*} [string tolower [lindex $words 0]]]} {
+        set extracted 1
+        break
+    }
+}
+set handle [open [file join $folder loads.spice] w]
+if {$extracted} {
+    note "extracted detector: no estimated load on X"
+    puts $handle "* extracted detector: X's well and wiring are in its netlist"
+} else {
+    note "schematic detector: 100 fF of well and wiring on each X"
+    puts $handle "cwellp xp 0 100f"
+    puts $handle "cwelln xn 0 100f"
+}
+close $handle
+
 # copy the deck with the corner's header
 set handle [open $deck]
 set lines [split [read $handle] "\n"]

@@ -4,6 +4,12 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15
 
+* In some mismatch samples the operating point's Newton and gmin steps drove
+* the res_xhigh_po strings to 1e277 V and stopped the run on an overflow. The
+* operating point skips its first plain attempt (noopiter), KLU solves it, and
+* a 1e15 ohm shunt on every node keeps the string nodes from running away.
+.option noopiter klu rshunt=1e15
+
 * The supply ramps up from 0 V, and u0 and the sensor reach their levels as it
 * passes 1.62 V. The run starts with every node at 0 (uic), so nothing but the
 * circuit itself can start the bias.

@@ -4,6 +4,12 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15
 
+* In some mismatch samples the operating point's Newton and gmin steps drove
+* the res_xhigh_po strings to 1e277 V and stopped the run on an overflow. The
+* operating point skips its first plain attempt (noopiter), KLU solves it, and
+* a 1e15 ohm shunt on every node keeps the string nodes from running away.
+.option noopiter klu rshunt=1e15
+
 * A ramp at 4 V/s brackets each trip and release, and a bisection of held
 * levels then finds the static figure. A level held for 8 ms trips the flag once
 * it is more than about 0.05 mV past the static trip (0.35 mV ms over the hold
@@ -64,11 +70,28 @@ let hf = (hup[0,n-2] - hup[1,n-1]) gt 0.5
 let lr = (lup[1,n-1] - lup[0,n-2]) gt 0.5
 let lf = (lup[0,n-2] - lup[1,n-1]) gt 0.5
 let vv = vdv[1,n-1]
+let tw = time[1,n-1]
+
+* first edge of each kind in its own ramp
+let t1 = 21e-6
+let t2 = t1 + tr
+let t3 = t1 + 2 * tr
+let t4 = 41e-6 + 2 * tr
+let t5 = t4 + tr
+let t6 = t4 + 2 * tr
 let edges = vector(4)
-let edges[0] = vecmax(vv * hr)
-let edges[1] = vecmax(vv * hf)
-let edges[2] = vecmax(vv * lr)
-let edges[3] = vecmax(vv * lf)
+let hit = hr * (tw gt t1) * (tw lt t2)
+let first = vecmin(tw + (1 - hit))
+let edges[0] = vecmax(vv * (tw eq first))
+let hit = hf * (tw gt t2) * (tw lt t3)
+let first = vecmin(tw + (1 - hit))
+let edges[1] = vecmax(vv * (tw eq first))
+let hit = lr * (tw gt t4) * (tw lt t5)
+let first = vecmin(tw + (1 - hit))
+let edges[2] = vecmax(vv * (tw eq first))
+let hit = lf * (tw gt t5) * (tw lt t6)
+let first = vecmin(tw + (1 - hit))
+let edges[3] = vecmax(vv * (tw eq first))
 if vecmin(edges) < vlo
   echo "check: a flag did not switch on the bracketing ramps"
   quit

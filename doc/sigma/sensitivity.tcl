@@ -38,7 +38,7 @@ proc write_deck {folder header} {
     set f [open [file join $folder ramp.sp] w]
     puts $f [join $header \n]
     puts $f {.include cells.spice
-.option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15
+.option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15 noopiter klu rshunt=1e15
 .csparam half={vdd/2}
 vsupd vddd 0 {vdd}
 vu0 u0s 0 {u0}

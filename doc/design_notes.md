@@ -1,8 +1,38 @@
 # Design notes
 
-Each entry is a failure met while the first transistor cut was designed, with its cause and the fix. Figures are from the schematic, run with `signoff sim` at the corner named.
+Each entry is a failure met while the transistor cuts were designed, with its cause and the fix. Figures are from the schematic, run with `signoff sim` at the corner named, unless an entry names the extracted layout.
 
-## Bias and detector
+## Wake path, second cut
+
+**Start-up held off by the supply ramp.** With the bias merged into the detector, every PMOS bias copies the degenerated diode line vp, and one start-up source (xsu) charges the follower gate while the node sen is low. On a 10 µs supply ramp the ramp coupled sen up to 1.33 V at tt, and the lvt leaker, which passes under 1 pA, took about 800 µs to pull it down, so IZ settled 984 µs after the supply passed 1.62 V at tt and not within 2.5 ms at ss. A 10 by 10 µm MIM capacitor (xcsen) now holds sen low through the ramp. Once IZ flows, the replica xrep lifts sen to within 5 µV of vdd at tt (45 µV at ff, 70 C), so xsu has no gate drive. The leaker then carries the whole leftover current of the start-up path, 19 to 27 pA at ff, 1.98 V, 70 C over five seeded samples (from the review runs listed in the design review).
+
+**iz line charged at IZ.** The sinks gated by iz carry about 3,300 µm² of gate, and with IZ alone charging them the iz line took 570 µs at tt to reach its working point after the bias had settled, and the Z nodes settled about 1.1 ms after the supply at ss. The start-up signal now also drives xsui, which lifts the iz line above its working point while the bias starts, and the line then discharges through the reference diode, which is fast from above. Both Z nodes are within 5 mV of their working points 470 µs after the supply passes 1.62 V at tt and 690 µs at ss. Both flags still pulse three times while the line settles (the last rise 268 µs after 1.62 V at tt and up to 475 µs at ss), so rst_n must be held for 1 ms after the supply reaches 1.62 V.
+
+**Start-up bench against a slow ramp.** On a 10 ms ramp, with u0 arriving as the supply passes 1.62 V, IZ was already within 5 % of U0/R0 when the supply passed 1.62 V at tt, ss and ff (settle_us = 0), which shows that the bias starts without any capacitive kick. An earlier version of the bench ramped u0 together with the supply, so it measured the ramp of u0 rather than the bias, and it checked the Z nodes while the supply was still ramping at ff. The bench now brings u0 and the inputs to their levels as the supply passes 1.62 V and checks the final state one row time after the ramp ends. The 10 ms run is made with `signoff sim signoff/eggwake.toml startup --corner tt --at tramp=10000`.
+
+**Sample 3 of the mismatch set.** Sample 3 of the 20 seeded samples stopped on a res_xhigh_po overflow (1.9e183) in gmin stepping with the first cut's separate bias cell. With the merged cell its operating point converges to the working state, and all 20 samples of the threshold and start-up benches run to their end at tt and ff without an ngspice error. The overflow was not traced further, because the circuit that produced it no longer exists.
+
+**Trip found by DC sweeps.** A DC sweep of the input, which follows the branch of the previous point, was tried as a quasi-static trip measurement. Every point of the detector failed plain Newton iteration and fell back to gmin stepping, which lost the branch, so the flag state read at random across the sweep, and 200 points took 5.6 minutes. The threshold bench instead brackets each trip and release on a 4 V/s ramp and bisects held levels.
+
+**Hold time of the trip bisection.** A level held for 3 ms read the static trip 24.375 mV at tt, and one held for 9 ms read 24.297 mV, which fits a trip that needs about 0.35 mV·ms of overdrive integral. The bench holds each level for 8 ms and halves the 2.5 mV bracket six times, so each figure is within about 0.07 mV of its static value at tt.
+
+**ngspice vectors lost between analyses.** Vectors made with `let` belong to the plot of the analysis that was current, so after a second `op` or `tran` they could no longer be read, and the first versions of the start-up and threshold benches stopped on "no such variable". Values that must survive an analysis are carried in `set` variables, and `let` comparisons use `lt` and `gt`, because `<` and `>` are read as redirections.
+
+**Active bench without KLU.** With the sparse solver the active bench did not finish in 30 minutes at tt. It keeps KLU for speed, its input is now outside the window from the start, and it prints currents only with the bias at its working point. The sleep bench runs without KLU at every corner with the bias at its working point (90.7 nA at tt).
+
+**Z clamps leaking at ff.** The lvt Z clamps, gated by vp, conducted within 0.1 V of the working point, and at ff, 70 C the far half's clamp carried 166 pA at the trip, which moved the ff trip from 24.5 to 26.1 mV. Standard-threshold 1/1 µm clamps fixed the trip (24.8 mV) but raised the recovery at ss from 31 to 37 µs, and lvt clamps of 4 and 10 µm did not move the recovery at all. The clamps are now standard 4/1 µm devices.
+
+**Follower phase margin.** Opened at Z with both halves coupled through RZ, the follower had 35.6° at tt and 31.3° at ff, because M1's capacitance to its well sits on X. Each well is now tied to X through 4 MΩ, which takes that capacitance off X above the crossover, and the comparison cascodes are 1/2 µm instead of 2/4 µm, which cuts the capacitance on cp. Running M1 at 2·IZ gave only 35.1° at ff for 20 nA more.
+
+**Flag delay.** The delay after a 60 mV step was 26.5 µs at tt and 31.0 µs at ss, and recovery after the far half was driven open 31.2 µs at ss. Z slews at about IZ, and cp charges from the small difference between the copy and its sink. Doubling the currents of each half made ss slower (35 µs), because Z then sits 0.12 V lower. M2 and its copy are now 2/3 µm instead of 2/8 µm, which takes most of their gate capacitance off Z, and the hysteresis current is 0.065·IZ instead of 0.05·IZ, which also regenerates the comparison node harder. The delay is 21.3 µs at tt and 24.0 µs at ss, and recovery 24.1 µs at ss.
+
+**Trip spread.** The sensitivity table below led to 4/16 µm devices for the vp reference, the iz source and the Z loads. Further attempts were recorded. M1 at 48/20 µm left the ss operating point out of its working state. Sinks of twice the area raised the delay at tt from 21 to 31 µs through their drain capacitance on Y. Z loads of 5/20 µm with a 4/16 µm reference moved every trip down by 2 mV through the systematic difference between the two lengths, and with the reference at 5/20 µm as well the follower margin at ff fell to 33°. The kit has no model bin above L = 20 µm.
+
+**Wiring on the drawn detector.** The first drawn detector flagged a 60 mV step after 41.4 µs at tt against 25.7 µs on the schematic, and its hysteresis read 3.76 mV, because cp, ip and Z carried 13 to 39 fF of wiring each. Its full-scale steps also kicked s0 to 0.189 to 0.207 V through 17 fF between the RZ units, which swing with the inputs, and their R0 neighbours. The comparison chains now sit next to their Z devices, each RZ unit has a vss dummy on each side, and cp carries 5 fF.
+
+**Planted well fault and the static trip.** With the trip measured statically, the planted fault that ties both input wells to vdd reads 30.44 mV at ff, inside the row. It is now aimed at the 20-sample mismatch row at ff, whose spread carries the faulty trip past 31 mV.
+
+## Bias and detector (first cut)
 
 **Comparison node settled resistively.** Without a cascode, the 1.45·IZ comparison sink (L = 20 µm, weak inversion) changed by about 12 % per volt of drain voltage, so the flag tripped about 8 mV late on a ramp. The sink is now cascoded from vb3, and the first flag inverter has a low threshold.
 
