@@ -15,7 +15,7 @@ if {![info exists detector_guard]} {
 set devices {
   xmf    nfet_01v8       4     4     vp    gf    s0    vss
   xrref  res_xhigh_po_0p35 0.35 2716  vdd   sref
-  xpref  pfet_01v8       2     8     vp    vp    sref  vdd
+  xpref  pfet_01v8       4     16    vp    vp    sref  vdd
   xpt1   pfet_01v8       0.42  20    tail1 vp    vdd   vdd
   xpt2   pfet_01v8       0.42  20    tail2 vp    tail1 vdd
   xpt3   pfet_01v8       0.42  20    tail3 vp    tail2 vdd
@@ -31,7 +31,7 @@ set devices {
   xsu    pfet_01v8       0.42  2     gf    sen   vdd   vdd
   xsui   pfet_01v8       0.42  2     iz    sen   vdd   vdd
   xriz   res_xhigh_po_0p35 0.35 2716  vdd   siz
-  xpiz   pfet_01v8       2     8     iz    vp    siz   vdd
+  xpiz   pfet_01v8       4     16    iz    vp    siz   vdd
   xmcr   nfet_01v8       2     4     iz    vb3   yr    vss
   xmnr   nfet_01v8       20    20    yr    iz    vss   vss
   xrb    res_xhigh_po_0p35 0.35 2716  vdd   sb
@@ -40,22 +40,23 @@ set devices {
   xmb2   nfet_01v8_lvt   40    10    q     q     vss   vss
   xcvp   cap_mim_m3_1    22    22    vdd   vp
   xcvb   cap_mim_m3_1    22    22    vb3   vss
-  xm1p   pfet_01v8_lvt   24    20    yp    vinp  xp    xp
+  xrwp   res_xhigh_po_0p35 0.35 543.2 xp    wp
+  xm1p   pfet_01v8_lvt   24    20    yp    vinp  xp    wp
   xmskp  nfet_01v8       40    20    yp    iz    vss   vss
   xm3p   nfet_01v8       2     4     zp    vb3   yp    vss
   xrzsp  res_xhigh_po_0p35 0.35 2716  vdd   szp
-  xpzp   pfet_01v8       2     8     zp    vp    szp   vdd
-  xczp   pfet_01v8_lvt   1     1     vss   vp    zp    vdd
+  xpzp   pfet_01v8       4     16    zp    vp    szp   vdd
+  xczp   pfet_01v8       4     1     vss   vp    zp    vdd
   xcyp   pfet_01v8_lvt   1     1     vss   q     yp    vdd
   xrs2p  res_xhigh_po_0p35 0.35 2716  vdd   s2p
-  xm2p   pfet_01v8       2     8     xp    zp    s2p   vdd
+  xm2p   pfet_01v8       2     3     xp    zp    s2p   vdd
   xrscp  res_xhigh_po_0p35 0.35 2716  vdd   scp
-  xmcp   pfet_01v8       2     8     cp    zp    scp   vdd
-  xmccp  nfet_01v8       2     4     cp    vb3   ycp   vss
+  xmcp   pfet_01v8       2     3     cp    zp    scp   vdd
+  xmccp  nfet_01v8       1     2     cp    vb3   ycp   vss
   xmscp  nfet_01v8       29    20    ycp   iz    vss   vss
   xmsp   nfet_01v8       1     0.5   ycp   ip    hp    vss
-  xmhp   nfet_01v8       2     20    hp    iz    gp    vss
-  xmgp   nfet_01v8       2     20    gp    iz    vss   vss
+  xmhp   nfet_01v8       2.6   20    hp    iz    gp    vss
+  xmgp   nfet_01v8       2.6   20    gp    iz    vss   vss
   xpap   pfet_01v8       0.42  20    pap   vp    pqp   vdd
   xpqp   pfet_01v8       0.42  20    pqp   vp    vdd   vdd
   xnap   nfet_01v8       4     1     nap   iz    vss   vss
@@ -65,22 +66,23 @@ set devices {
   xnbp   nfet_01v8       4     1     nbp   iz    vss   vss
   xpop   pfet_01v8       1     1     hi    ip    pbp   vdd
   xnop   nfet_01v8       1     1     hi    ip    nbp   vss
-  xm1n   pfet_01v8_lvt   24    20    yn    vinn  xn    xn
+  xrwn   res_xhigh_po_0p35 0.35 543.2 xn    wn
+  xm1n   pfet_01v8_lvt   24    20    yn    vinn  xn    wn
   xmskn  nfet_01v8       40    20    yn    iz    vss   vss
   xm3n   nfet_01v8       2     4     zn    vb3   yn    vss
   xrzsn  res_xhigh_po_0p35 0.35 2716  vdd   szn
-  xpzn   pfet_01v8       2     8     zn    vp    szn   vdd
-  xczn   pfet_01v8_lvt   1     1     vss   vp    zn    vdd
+  xpzn   pfet_01v8       4     16    zn    vp    szn   vdd
+  xczn   pfet_01v8       4     1     vss   vp    zn    vdd
   xcyn   pfet_01v8_lvt   1     1     vss   q     yn    vdd
   xrs2n  res_xhigh_po_0p35 0.35 2716  vdd   s2n
-  xm2n   pfet_01v8       2     8     xn    zn    s2n   vdd
+  xm2n   pfet_01v8       2     3     xn    zn    s2n   vdd
   xrscn  res_xhigh_po_0p35 0.35 2716  vdd   scn
-  xmcn   pfet_01v8       2     8     cn    zn    scn   vdd
-  xmccn  nfet_01v8       2     4     cn    vb3   ycn   vss
+  xmcn   pfet_01v8       2     3     cn    zn    scn   vdd
+  xmccn  nfet_01v8       1     2     cn    vb3   ycn   vss
   xmscn  nfet_01v8       29    20    ycn   iz    vss   vss
   xmsn   nfet_01v8       1     0.5   ycn   in    hn    vss
-  xmhn   nfet_01v8       2     20    hn    iz    gn    vss
-  xmgn   nfet_01v8       2     20    gn    iz    vss   vss
+  xmhn   nfet_01v8       2.6   20    hn    iz    gn    vss
+  xmgn   nfet_01v8       2.6   20    gn    iz    vss   vss
   xpan   pfet_01v8       0.42  20    pan   vp    pqn   vdd
   xpqn   pfet_01v8       0.42  20    pqn   vp    vdd   vdd
   xnan   nfet_01v8       4     1     nan   iz    vss   vss
@@ -97,18 +99,19 @@ set unit_l 135.8
 set r0_units 40
 set rz_units 10
 
-# Fingers of each 20 MOhm serpentine. Magic extracts each bend of the kit's
-# serpentine as 0.193 um of extra length, so the fingers are drawn that much
-# shorter, on a 10 nm grid (a 5 nm step moves the extracted length unevenly).
-set snake_fingers 20
-set bend_length 0.193
+# Serpentines take one finger per unit length. Magic extracts a kit serpentine
+# 1.2 um longer than its fingers, plus 0.13 um for each bend, so the fingers are
+# drawn that much shorter, on a 10 nm grid (a 5 nm step moves the extracted
+# length unevenly).
+set end_length 1.2
+set bend_length 0.13
 
 # Rows from the bottom up: name and fingers; NAME:a and NAME:b are the halves of NAME.
 # Row 0 holds both comparison chains, the negative one the mirror image of the positive.
 set rows {
-  {xnbp 2 xnap 2 xnop 1 xpop 1 xmsp 1 xnip 1 xpip 1 xmccp 1 xmcp 1 xm3p 1 xczp 1 xpzp 1 xm2p 1
+  {xnbp 2 xnap 2 xnop 1 xpop 1 xmsp 1 xnip 1 xpip 1 xmccp 1 xmcp 1 xm3p 1 xczp 1 xm2p 1 xpzp 1
    xmcr 1 xmb1 1
-   xm2n 1 xpzn 1 xczn 1 xm3n 1 xmcn 1 xmccn 1 xpin 1 xnin 1 xmsn 1 xpon 1 xnon 1 xnan 2 xnbn 2}
+   xpzn 1 xm2n 1 xczn 1 xm3n 1 xmcn 1 xmccn 1 xpin 1 xnin 1 xmsn 1 xpon 1 xnon 1 xnan 2 xnbn 2}
   {xmskn:a 1 xmskp:a 1 xmscn:a 1 xmscp:a 1 xmnr 1 xmscp:b 1 xmscn:b 1 xmskp:b 1 xmskn:b 1}
   {xpqp 1 xpap 1 xcyp 1 xm1p:a 1 xm1n:a 1 xm1n:b 1 xm1p:b 1 xcyn 1 xpan 1 xpqn 1}
   {xpbp 1 xmgp 1 xmhp 1 xpt1 1 xpt2 1 xpt3 1 xpt4 1 xmhn 1 xmgn 1 xpbn 1}
@@ -118,18 +121,35 @@ set rows {
 # Space between the devices of each row (um); the comparison row is packed tighter
 set row_gaps {1.3 1.6 1.6 1.6 1.6}
 
-# Devices drawn flipped left to right
-set flipped {xmccp xmcp xm3p xpzp
+# Devices hung from the top of their row instead of standing on its base. At
+# 4 um they are taller than the rest of row 0, and standing they would raise its
+# channel and lengthen the stubs of cp and ip. Two 2 um fingers are no way out,
+# because the kit's model shifts with finger width: the Z load would no longer
+# copy the reference, and the extracted trip rose by 7 mV at tt.
+set hanging {xczp xpzp xpzn xczn}
+
+# Devices drawn flipped left to right. The right halves of the mirror row face
+# their left halves, which keeps the tracks of ycp and ycn short.
+set flipped {xmscp:b xmscn:b xmskp:b xmskn:b
+  xmccp xmcp xm3p xpzp
   xnbn xnan xnon xpon xmsn xnin xpin xczn xm2n xcyn xpan xpqn xpbn xmgn xmhn}
 
 # Nets kept short and clear of neighbouring tracks, the most sensitive first
-set critical {cp cn ip in zp zn}
+set critical {cp cn ip in zp zn ycp ycn hp hn}
+
+# Comparator outputs, wired just above their own row instead of in the channel.
+# A femtofarad on cp or ip costs the flag a few hundred nanoseconds at ss.
+set local {cp cn ip in zp zn}
+
+# Trunks of the slow high-impedance nets keep a wider space to their neighbours
+set quiet {yp yn ycp ycn hp hn zp zn}
 
 # MIM capacitors, in a row over the resistor block
 set caps {xcsen xcc xcvp xcvb}
 
-# Resistor row, left to right: serpentines mirrored about the R0 and RZ units
-set resistor_row {xrref xrscp xrs2p xrzsp units xrzsn xrs2n xrscn xriz xrb}
+# Resistor row, left to right: serpentines mirrored about the R0 and RZ units.
+# The well resistors sit next to the units, the nearest place to the input pair.
+set resistor_row {xrref xrscp xrs2p xrzsp xrwp units xrwn xrzsn xrs2n xrscn xriz xrb}
 set snakes [lsearch -all -inline -not $resistor_row units]
 
 set ports {vdd vss u0 vinp vinn hi lo}
@@ -143,6 +163,8 @@ set gap [um 1.6]
 set margin [um 1.0]
 set track_pitch [um 0.8]
 set trunk_pitch [um 0.8]
+set quiet_pitch [um 4.0]
+set local_clear [um 1.6]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -259,23 +281,28 @@ proc instance_name {name part} {
   return ${name}_$part
 }
 
+# Generated cell of a MOS, or of one half of a split one
+proc mos_gen {name part nf} {
+  lassign $::dev($name) device w l
+  set split [expr {$part eq "" ? 1 : 2}]
+  set wf [expr {$w / double($split * $nf)}]
+  return [generate $device [list w $wf l $l nf $nf guard 1 topc 1 botc 0 viagl 100 \
+      viagt 0 viagr 0 viagb 0 viasrc 100 viadrn 100 viagate 100]]
+}
+
 # Draw a MOS and its landings; stubs run up into the channel above the row
 proc draw_mos {name part nf x y channel} {
   global dev con flipped
   lassign $dev($name) device w l
   lassign $con($name) nd ng ns nb
-  set split [expr {$part eq "" ? 1 : 2}]
-  set wf [expr {$w / double($split * $nf)}]
-  set params [list w $wf l $l nf $nf guard 1 topc 1 botc 0 viagl 100 viagt 0 \
-      viagr 0 viagb 0 viasrc 100 viadrn 100 viagate 100]
-  set gen [generate $device $params]
+  set gen [mos_gen $name $part $nf]
   set inst [instance_name $name $part]
   lassign [place $inst $gen $x $y] ox oy
 
   # mirror in place; landings then reflect about the middle of the cell
   set axis 0
   set dir 1
-  if {$name in $flipped} {
+  if {$name in $flipped || "$name:$part" in $flipped} {
     select cell $inst
     sideways
     lassign [box values] bx1 by1 bx2 by2
@@ -420,9 +447,12 @@ proc assign_tracks {channel spans {pinned {}}} {
 
 # Span of each net along a channel, from its landings and any trunk
 proc channel_spans {channel} {
-  global stubs trunk_x extend
+  global stubs trunk_x extend local
   set xs [dict create]
-  foreach s $stubs($channel) {dict lappend xs [lindex $s 0] [lindex $s 1]}
+  foreach s $stubs($channel) {
+    if {[lindex $s 0] in $local} continue
+    dict lappend xs [lindex $s 0] [lindex $s 1]
+  }
   set spans [dict create]
   dict for {net list} $xs {
     if {[info exists trunk_x($net)]} {lappend list $trunk_x($net)}
@@ -435,17 +465,45 @@ proc channel_spans {channel} {
   return $spans
 }
 
+# Wire each local net of a row on metal3 just above its highest landing, one
+# level higher where it would meet a local net already drawn. The top returned
+# keeps the first track of the channel 2.4 um clear of these wires, because
+# ycp and ycn run there along the whole comparison chain.
+proc route_local {channel} {
+  global stubs local local_y
+  set top 0
+  set placed {}
+  foreach net $local {
+    set own [lsearch -all -inline -index 0 $stubs($channel) $net]
+    if {$own eq ""} continue
+    set xs [lmap item $own {lindex $item 1}]
+    set ys [lmap item $own {lindex $item 2}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+    set y [expr {[tcl::mathfunc::max {*}$ys] + 80}]
+    foreach item $placed {
+      lassign $item a b level
+      if {$a < $x2 + 80 && $b > $x1 - 80} {set y [expr {max($y, $level + 160)}]}
+    }
+    foreach item $own {
+      lassign $item name x yl
+      rect metal2 [expr {$x - 28}] $yl [expr {$x + 28}] [expr {$y + 37}]
+      cut via2 $x $y 28
+    }
+    rect metal3 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+    lappend placed [list $x1 $x2 $y]
+    set local_y($net) [list $channel [expr {$x1 + 40}] $y]
+    set top [expr {max($top, $y + 40 + $::local_clear)}]
+  }
+  return $top
+}
+
 # Width of a row as drawn, from the generated cells
 proc row_width {row gap} {
   set width 0
   foreach {entry nf} $row {
     lassign [split $entry :] name part
-    lassign $::dev($name) device w l
-    set split [expr {$part eq "" ? 1 : 2}]
-    set wf [expr {$w / double($split * $nf)}]
-    set gen [generate $device [list w $wf l $l nf $nf guard 1 topc 1 botc 0 viagl 100 \
-        viagt 0 viagr 0 viagb 0 viasrc 100 viadrn 100 viagate 100]]
-    lassign [lindex $gen 1] x1 y1 x2 y2
+    lassign [lindex [mos_gen $name $part $nf] 1] x1 y1 x2 y2
     incr width [expr {$x2 - $x1 + $gap}]
   }
   return [expr {$width - $gap}]
@@ -455,9 +513,10 @@ proc row_width {row gap} {
 set widths [lmap row $rows row_gap $row_gaps {row_width $row [um $row_gap]}]
 set axis [expr {[um 1] + [tcl::mathfunc::max {*}$widths] / 2}]
 
-# Rows and their channels, from the bottom up. A channel gets two spare tracks,
-# because trunks placed later can stretch its spans.
-set spare 2
+# Rows and their channels, from the bottom up. A channel gets four spare tracks,
+# because trunks placed later, and the wider space around quiet trunks, can
+# stretch its spans.
+set spare 4
 set channels {}
 set base [um 2]
 set right 0
@@ -469,15 +528,28 @@ foreach row $rows width $widths row_gap $row_gaps {
   set stubs($channel) {}
   set x [expr {$axis - $width / 2}]
   set top $base
+  set height 0
+  foreach {entry nf} $row {
+    if {$entry in $hanging} continue
+    lassign [split $entry :] name part
+    lassign [lindex [mos_gen $name $part $nf] 1] x1 y1 x2 y2
+    set height [expr {max($height, $y2 - $y1)}]
+  }
   foreach {entry nf} $row {
     lassign [split $entry :] name part
-    draw_mos $name $part $nf $x $base $channel
+    set y $base
+    if {$entry in $hanging} {
+      lassign [lindex [mos_gen $name $part $nf] 1] x1 y1 x2 y2
+      set y [expr {$base + $height - ($y2 - $y1)}]
+    }
+    draw_mos $name $part $nf $x $y $channel
     select cell [instance_name $name $part]
     lassign [box values] bx1 by1 bx2 by2
     set x [expr {$bx2 + $row_gap}]
     set top [expr {max($top, $by2)}]
   }
   foreach s $stubs($channel) {set top [expr {max($top, [lindex $s 2] + 40)}]}
+  set top [expr {max($top, [route_local $channel])}]
   set right [expr {max($right, $x - $row_gap)}]
   set side($channel) up
   set first($channel) [expr {$top + $margin}]
@@ -505,15 +577,21 @@ for {set group 0} {$group < $rz_units} {incr group} {
 lappend slots dummy
 set unit_gen [generate res_xhigh_po_0p35 [list w 0.35 l $unit_l nx [llength $slots] \
     snake 0 guard 0]]
-set finger_l [expr {([lindex $dev(xrref) 2] - ($snake_fingers - 1) * $bend_length) / $snake_fingers}]
-set snake_gen [generate res_xhigh_po_0p35 [list w 0.35 l [format %.2f $finger_l] \
-    nx $snake_fingers snake 1 guard 0]]
+foreach name $snakes {
+  lassign $dev($name) device w l
+  set fingers [expr {int(round($l / $unit_l))}]
+  set finger_l [expr {($l - $end_length - ($fingers - 1) * $bend_length) / $fingers}]
+  set snake_gen($name) [generate $device [list w $w l [format %.2f $finger_l] \
+      nx $fingers snake 1 guard 0]]
+}
 
 # Centre the units on the axis
-lassign [lindex $snake_gen 1] sx1 sy1 sx2 sy2
 lassign [lindex $unit_gen 1] ux1 uy1 ux2 uy2
-set before [lsearch $resistor_row units]
-set x [expr {$axis - ($ux2 - $ux1) / 2 - $before * ($sx2 - $sx1 + $gap)}]
+set x [expr {$axis - ($ux2 - $ux1) / 2}]
+foreach name [lrange $resistor_row 0 [lsearch $resistor_row units]-1] {
+  lassign [lindex $snake_gen($name) 1] sx1 sy1 sx2 sy2
+  set x [expr {$x - ($sx2 - $sx1 + $gap)}]
+}
 
 # The block's own channel lies between it and the top row, with stubs running down
 set resistor_tracks 12
@@ -525,8 +603,8 @@ set block_top 0
 
 foreach name $resistor_row {
   if {$name ne "units"} {
-    lassign [place $name $snake_gen $x $block_base] ox oy
-    set ends [lsort -real -index 0 [shapes $snake_gen xpolycontact]]
+    lassign [place $name $snake_gen($name) $x $block_base] ox oy
+    set ends [lsort -real -index 0 [shapes $snake_gen($name) xpolycontact]]
     foreach r $ends net $con($name) {
       lassign $r x1 y1 x2 y2
       set x1 [expr {$ox + $x1}]; set x2 [expr {$ox + $x2}]
@@ -644,6 +722,7 @@ foreach channel $channels {
 }
 dict for {net list} $where {
   set list [lsort -unique $list]
+  if {$net in $local && [llength $list] > 1} {error "local net $net has landings in [join $list {, }]"}
   dict set where $net $list
   if {[llength $list] > 1 || $net in $ports} {lappend trunks $net}
 }
@@ -660,19 +739,27 @@ foreach net $trunks {
   lappend wanted [list $net [expr {int(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2)}]]
 }
 set wanted [lsort -integer -index 1 $wanted]
+proc trunk_step {a b} {
+  if {$a in $::quiet || $b in $::quiet} {return $::quiet_pitch}
+  return $::trunk_pitch
+}
 set xt [um 2]
+set previous ""
 foreach item $wanted {
   lassign $item net x
+  if {$previous ne ""} {incr xt [trunk_step $previous $net]}
   set xt [expr {max($xt, $x)}]
   set trunk_x($net) $xt
-  incr xt $trunk_pitch
+  set previous $net
 }
 set xt [expr {$right - [um 1]}]
+set previous ""
 foreach item [lreverse $wanted] {
   set net [lindex $item 0]
+  if {$previous ne ""} {incr xt -[trunk_step $previous $net]}
   set xt [expr {min($xt, $trunk_x($net))}]
   set trunk_x($net) $xt
-  incr xt -$trunk_pitch
+  set previous $net
 }
 
 # Final tracks, now that the trunks are known
@@ -699,6 +786,7 @@ foreach channel $channels {
   }
   foreach s $stubs($channel) {
     lassign $s net x y
+    if {$net in $local} continue
     set yt [track_y $channel $net]
     set ye [expr {$y < $yt ? $yt + 37 : $yt - 37}]
     rect metal2 [expr {$x - 28}] $y [expr {$x + 28}] $ye
@@ -742,6 +830,12 @@ foreach net $ports {
 
 # Probe labels, on a track of each net
 foreach net $probes {
+  if {[info exists local_y($net)]} {
+    lassign $local_y($net) channel x y
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c metal3
+    continue
+  }
   foreach channel $channels {
     set xs [lmap s $stubs($channel) {
       if {[lindex $s 0] ne $net} continue
