@@ -72,7 +72,7 @@ crossings: views $(CROSSING_RUNS)
 build/crossings/%.txt: crossings/eggwake_crossings.toml
 	mkdir -p $(dir $@)
 	signoff sim crossings/eggwake_crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
-	  --samples 0 --out build/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@
+	  --schematic --samples 0 --out build/crossings/$*.run > $@ 2>&1; echo "exit status $$?" >> $@
 
 clean:
 	rm -rf build

@@ -5,9 +5,9 @@ eggwake_sar is a 10-bit, 62.5 kS/s differential SAR ADC hard macro for SKY130 se
 ```
             u0 (0.2 V)
                |
-           +---v---+  iz (5 nA)  +------------+ hi, lo
-           | bias  |------------>|  detector  |-----------+
-           +-------+             +------------+           |
+           +---v----------------------------+ hi, lo
+           | detector (bias, iz = 5 nA)     |-----------+
+           +--------------------------------+           |
  vinp, vinn --------------------------^                   v
      |                                              +------------+  code[9:0]
      |   +---------+  top_p, top_n  +------------+  |            |  valid
@@ -20,52 +20,61 @@ eggwake_sar is a 10-bit, 62.5 kS/s differential SAR ADC hard macro for SKY130 se
               +------------------------- sample, cmp_clk --+
 ```
 
-The wake detector is a precision dual-threshold comparator after R. L. Holyaka, "Dual-threshold comparators: novel elements for intelligent sensors" (section "Precision dual-threshold comparator", Fig. 2). Two folded flipped-voltage-follower halves with PMOS lvt inputs, each in its own n-well tied to its source, impress the input across RZ = 10 MΩ. Comparison mirrors at 1.5·IZ raise hi or lo when the RZ current passes 0.5·IZ, so the trip point is 0.5·U0·RZ/R0 = 25 mV and follows a resistor ratio. The converter samples on the top plates of two 511-unit cap_mim_m3_1 arrays, switches monotonically upwards, and decides with a StrongARM latch.
+The wake detector is a precision dual-threshold comparator after R. L. Holyaka, "Dual-threshold comparators: novel elements for intelligent sensors" (section "Precision dual-threshold comparator", Fig. 2). Two folded flipped-voltage-follower halves with PMOS lvt inputs, each in its own n-well tied to its source through 4 MΩ, impress the input across RZ = 10 MΩ. Comparison mirrors at 1.5·IZ raise hi or lo when the RZ current passes 0.5·IZ, so the trip point is 0.5·U0·RZ/R0 = 25 mV and follows a resistor ratio. The bias, which forces U0 across R0 to make IZ, is part of the detector cell, because RZ and R0 are drawn as one interdigitated row of units. The converter samples on the top plates of two 511-unit cap_mim_m3_1 arrays, switches monotonically upwards, and decides with a StrongARM latch.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet) with the kit's device models, estimated wire loads and junction areas. No figure comes from the model or from an extracted layout. They were made by `make test` (that is, `signoff run signoff/eggwake.toml`) on a clean clone on 2026-12-25, and each is the figure that run printed for its row and corner.
+The detector, with its bias, is drawn (layout/detector.tcl, 228 × 306 µm, 70,088 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. All figures were made by `make test` in the working tree on 2026-12-25 (signoff/eggwake.toml and signoff/detector.toml), and each is the figure that run printed for its row and corner.
+
+![Detector layout](doc/detector_layout.png)
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| wake_threshold_high | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
-| wake_threshold_low | 19 to 31 mV | 25.08 | 24.73 | 27.15 | met |
-| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 20.7 to 28.0 over 19 samples; sample 3 has no operating point | | | pending |
-| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 22.0 to 31.2 over 19 samples (sample 7 misses); sample 3 has no operating point | | | pending |
-| hysteresis (stretch) | 2 to 4 mV | 3.19 | 3.22 | 3.62 | met |
+| wake_threshold_high | 19 to 31 mV | 25.03 | 24.43 | 25.55 | met |
+| wake_threshold_low | 19 to 31 mV | 25.00 | 24.40 | 25.53 | met |
+| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.04 to 29.52 | | | met |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 22.11 to 26.99 | | | met |
+| hysteresis (stretch) | 2 to 4 mV | 2.97 | 2.76 | 3.19 | met |
 | main_function_typical | 1 | 1 | | | met |
 | main_function | 1 | 1 | 1 | 1 | met |
-| sleep_current | at most 250 nA, tt | 95.7 (logic 40.9) | | | met |
-| wake_latency | at most 50 µs | 36.5 | 40.5 | 32.5 | met |
-| static_accuracy | at most 8 LSB | 5 | 3 | 6 | met |
+| sleep_current | at most 250 nA, tt | 92.5 (logic 40.9) | | | met |
+| wake_latency | at most 50 µs | 38.5 | 41.5 | 34.5 | met |
+| static_accuracy | at most 8 LSB | 4 | 3 | 5 | met |
 | active_current | at most 5 µA, tt | 1.43 (logic 1.01, reference 0.21) | | | met |
-| bias_loop_stability | at least 45° | | | | pending, no bench |
-| follower_loop_stability | at least 45° | | | | pending, no bench |
-| bias_startup | at most 1000 µs | | | | pending, no bench (see below) |
+| bias_loop_stability | at least 45° | 85.2 | 85.2 | 84.7 | met |
+| follower_loop_stability | at least 45° | 61.2 | 70.3 | 51.1 | met |
+| bias_startup | at most 1000 µs | 157 | 220 | 120 | met |
 | model_agreement | at most 2 LSB | | | | pending, no model |
 | enob | at least 9.0 bit, ss 70 C | | | | pending, no model |
 | dnl (stretch) | at most 0.5 LSB | | | | not measured, no model |
 | logic_bench, logic_reset | 0 | | | | pending, not built |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 ns, 0 ns, 0 | | | | pending, no flow |
 
-The project's configuration adds four rows of its own.
+The project's configurations add rows of their own.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| detector_recovery | at most 25 µs | 24.3 | 28.9 | 20.2 | pending (ss) |
+| detector_recovery | at most 25 µs | 27.5 | 30.8 | 22.8 | pending (tt, ss) |
 | detector_spurious_flags | 0 | 0 | 0 | 0 | met |
+| detector_extra_edges | 0 | 0 | 0 | 0 | met |
+| wake_threshold_high_mismatch_ff, wake_threshold_low_mismatch_ff | 19 to 31 mV, 20 samples at ff | | | 22.60 to 29.89, 22.77 to 27.47 | met |
+| bias_startup_mismatch | at most 1000 µs, 20 samples at tt | 153 to 162 | | | met |
+| detector_startup_state | 1 | 1 | 1 | 1 | met |
+| fullscale_accuracy | at most 8 LSB, 5 samples at tt | 4 to 5 | | | met |
 | comparator_offset | 3σ at most 5.2 mV, 20 samples at tt | 4.03 | | | met |
 | sampler_ron_spread | at most 1 kΩ, ss 70 C | | 779 | | met |
+| sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 1241 | | pending |
+| detector_trip_high (detector.toml) | 19 to 31 mV | 25.03 | 24.43 | 25.55 | met |
 
-
-A row marked pending is listed in signoff/pending with its measured figure. The verdict of the last run was SIGNOFF OPEN: every failing item is on that list. Only SIGNOFF PASS is signed off.
+On eight cores `make test` took 36 minutes: the signoff of the drawn detector about 1 minute, the macro's rows 32 minutes and the planted faults 3 minutes. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes 50 to 86 s a run over its 43 runs, the recovery bench 38 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off, and the last run's verdict is SIGNOFF OPEN, with every failing item on that list.
 
 ## Open points
 
-- Start-up from zero does not work yet. Run once from a 10 µs supply ramp, the bias stayed off at ss and the detector settled in wrong states at tt and ff. The same weakness lets the operating point of some mismatch draws fall into a zero-current state, and sample 3 of the threshold set gets no operating point at all, so both mismatch rows stay pending. Sample 7 of the same set trips at −31.2 mV, just outside the limit, so the trip spread (σ about 2 mV) is also wider than the 1.45 mV budget.
-- The detector needs 24 µs at tt and 27.6 µs at ss to flag a 60 mV step, against 18 µs in the latency budget, and it recovers in 28.9 µs at ss after its far half was driven open. The wake latency still meets 50 µs at every corner.
-- The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V, so the static error reaches 6 LSB at ff of the 8 LSB allowed before any comparator offset.
-- No block is drawn, and the model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
+- The drawn detector flags a 60 mV step after 26.3 µs at tt and 30.0 µs at ss, 5 to 6 µs later than its schematic, mostly through the wiring on the comparison nodes, so its recovery after the far half was driven open misses the project's 25 µs at tt and ss. The wake latency still meets 50 µs at every corner (41.5 µs at ss).
+- The trip's σ from the device table is 1.52 mV at tt and 1.50 mV at ff against the 1.45 mV aimed for. The 20-sample rows are met at tt and ff.
+- The sampler's on-resistance spread at ss and 0 C is 1241 Ω against 1 kΩ.
+- The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V. With the comparator's offset over five seeded samples, the full-scale levels read 4 to 5 LSB of the 8 LSB allowed.
+- The model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
 
 ## Pins
 
@@ -88,25 +97,31 @@ The ideal code of a differential input vd is floor(vd/LSB) + 512, clipped to 0 a
 
 While asleep, the samplers track the input onto the top plates, every bottom plate sits at vss, and only the bias, the detector, two synchroniser flops and the clock gate are active. When hi or lo rises, the synchronised flag enables the clock gate and the first conversion starts at its sampling cycle. A conversion takes 16 clock cycles: two tracking cycles, ten decisions, one cycle in which the code is registered and valid pulses while the bottom plates return to vss, and three more tracking cycles.
 
+U0 must be present when vdd passes 1.62 V on power-up, because the detector's bias starts from the supply ramp and settles to U0/R0 within about 0.2 ms. The flags pulse while the detector settles (up to 0.5 ms after 1.62 V at ss), so hold rst_n low for 1 ms after the supply reaches 1.62 V. The detector works for inputs from 0.1 to 0.95 V on each pin, which covers the specification's common mode of 0.55 to 0.65 V.
+
 A conversion is quiet when both flags stayed low during all of its cycles and its code lies within 512 ± 20. The code condition keeps the macro awake for a fast signal outside the window, which can leave both flags low because the detector needs about 25 µs to follow. After 2^quiet_exp consecutive quiet conversions, awake falls at the end of cycle 15 and the gated clock stops in the tracking state.
 
 ## Getting started
 
-The project needs the machine's own tools: `signoff` (the sign-off command, which judges every figure against the specification table), ngspice 45 with the XSPICE d_cosim code model and the Icarus plug-in, Icarus Verilog, Yosys with read_slang, tclsh, GNU make and patch, and the sky130A kit under `PDK_ROOT` (default /opt/pdk).
+The project needs the machine's own tools: `signoff` (the sign-off command, which judges every figure against the specification table), ngspice 45 with the XSPICE d_cosim code model and the Icarus plug-in, Icarus Verilog, Yosys with read_slang, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout's Python module under `$PYTHON_EXE` for the layout plot, tclsh, GNU make and patch, and the sky130A kit under `PDK_ROOT` (default /opt/pdk).
 
 - `make` builds every view (the controller's Icarus image, its synthesised netlist and the SPICE netlist of its kit cells, the capacitor array) and runs the wake bench at tt, printing its codes and latency.
-- `make test` builds everything from source and runs `signoff run signoff/eggwake.toml` whole. Its last line is the verdict. Only SIGNOFF PASS is signed off. On eight cores `make test` took 980 s (16 minutes) on a clean clone on 2026-12-25, and .ci/run adds well under a minute for its package checks.
+- `make layout` draws the detector from layout/detector.tcl into build/layout/ and plots it into doc/detector_layout.png.
+- `make test` builds everything from source, including the detector's GDS, and runs `signoff run signoff/detector.toml` (DRC, LVS and extraction of the drawn detector) and `signoff run signoff/eggwake.toml` (every row of the specification, with the detector simulated from its extracted layout). Its last lines are the two verdicts. Only SIGNOFF PASS is signed off.
+- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (crossings/eggwake_crossings.toml). CI does not run it.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a file, the generated capacitor array with its Tcl generator, and the analog top level eggwake_analog.spice |
+| layout/ | the Magic Tcl script that draws the detector, and its plot script |
 | rtl/ | sar_ctrl.sv |
-| benches/ | ngspice decks, the d_cosim wrapper of the controller |
+| benches/ | ngspice decks, the stability bench's Tcl script, the d_cosim wrapper of the controller |
 | flow/ | Yosys synthesis script and the Tcl script that writes the kit-cell SPICE netlist |
-| signoff/ | the configuration, the locked specification table (an exact copy, never edited) and the pending list |
+| signoff/ | the configurations, the locked specification table (an exact copy, never edited) and the pending list |
+| crossings/ | the configuration of the corner crossings |
 | tests/ | faults/ for planted test bugs |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the detector's layout plot, and the trip-sensitivity script in sigma/ |
 
-The documents in doc/ are design_review.rst (the review findings and what covers each one) and design_notes.md (each failure met in the design, with its cause and fix).
+The documents in doc/ are design_review.rst (the review findings and what covers each one) and design_notes.md (each failure met in the design, with its cause and fix, the trip-spread table and the crossings table).

@@ -30,7 +30,56 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 **Wiring on the drawn detector.** The first drawn detector flagged a 60 mV step after 41.4 µs at tt against 25.7 µs on the schematic, and its hysteresis read 3.76 mV, because cp, ip and Z carried 13 to 39 fF of wiring each. Its full-scale steps also kicked s0 to 0.189 to 0.207 V through 17 fF between the RZ units, which swing with the inputs, and their R0 neighbours. The comparison chains now sit next to their Z devices, each RZ unit has a vss dummy on each side, and cp carries 5 fF.
 
+**Recovery of the drawn detector (open).** On the extracted detector the flag delay after a 60 mV step is 26.3 µs at tt and 30.0 µs at ss, against 21.3 and 24.0 µs on the schematic, and recovery is 27.5 µs at tt and 30.8 µs at ss against 25 µs. Removing the wiring capacitors of one net group at a time from the extracted netlist (recovery bench at ss) showed where the time goes: the sink cascode nodes ycp and ycn (67 fF, 2.7 µs), ip and in (17 fF, 2.3 µs), cp and cn (9 fF, 1.6 µs), the hysteresis stack nodes (36 fF, 1.0 µs), and Y and Z (0.8 µs each). Three layout rounds brought recovery at tt from 43.9 µs to 34.7, 29.4 and 27.5 µs, with local metal3 for cp, ip and Z and quiet tracks beside the cascode nodes. With every wiring capacitor removed the extracted detector still reads 24.8 µs at ss, and each femtofarad on cp costs about 0.35 µs, so the last microseconds need a faster comparison in the schematic (more current into cp, or a regenerative stage ahead of the first inverter), not more wiring work.
+
+**Follower margin on the drawn detector.** On an earlier layout the extracted detector's follower had 49.6° at tt and 60.8° at ss, but 40.6° at ff. The stability bench adds its 100 fF estimate on X only for a schematic, because an extracted X already carries its well and wiring. At ff the Y nodes' wiring (87 fF each, 19 fF of it between yp and yn) put a pole near the crossover: with the Y wiring capacitors removed from the extracted netlist the margin was 47.9°. The well resistor was already at its best at 4 MΩ (1, 2, 8 and 16 MΩ gave 24.3°, 32.6°, 35.8° and 23.2° at ff), and a Miller capacitor from Z to X gave only 42.8° with 10 fF and 44.3° with 25 fF. The last layout round cut the Y wiring to 76 fF and the yp–yn coupling to 12 fF, and the extracted margin in `make test` is 61.2° at tt, 70.3° at ss and 51.1° at ff.
+
+**Node shunts and the follower margin.** A 1e12 Ω shunt on every node, tried to stop the resistor overflow, lowered the schematic follower margin at ff from 47° to 31°, because Z is a node of teraohms. The benches use 1e15 Ω, which stops the overflow in all 60 seeded samples of the threshold and start-up benches and leaves the margin at ff at 47.0°. At tt the 1e15 Ω shunt itself moves the schematic margin from 46.9° to 65.1°, so the figure rests on the Z node's leakage and should be read with that spread in mind.
+
 **Planted well fault and the static trip.** With the trip measured statically, the planted fault that ties both input wells to vdd reads 30.44 mV at ff, inside the row. It is now aimed at the 20-sample mismatch row at ff, whose spread carries the faulty trip past 31 mV.
+
+## Trip spread by device
+
+The table gives each device's share of the trip's σ on the schematic of the current cell. `tclsh doc/sigma/sensitivity.tcl RUNFOLDER OUTFILE` shifts each MOS gate by 2 mV through a series source (and stretches each resistor by 2 %), takes the trip of the positive half on a 4 V/s ramp, and multiplies the sensitivity by the kit's σVth for the device's area (σ of R in % for resistors). It was run on the threshold run folders of `signoff sim signoff/eggwake.toml threshold --corner tt` and `--corner ff`. The ramp's lag is common to every run, so it cancels in the differences. Three runs at tt and one at ff gave no trip (two R0 units, xmf, and xsui at ff) and count as zero, while their siblings give 0.004 mV or less. Devices under 0.05 mV at both corners are summed in one row.
+
+| Device | Model | W/L (µm) | σVth (mV) | Sensitivity at tt (mV/mV) | σ at tt (mV) | σ at ff (mV) |
+|---|---|---|---|---|---|---|
+| xmcp | pfet_01v8 | 2/3 | 2.391 | 0.308 | 0.735 | 0.723 |
+| xm2p | pfet_01v8 | 2/3 | 2.391 | −0.307 | 0.733 | 0.721 |
+| xmskp | nfet_01v8 | 40/20 | 0.119 | −4.160 | 0.494 | 0.512 |
+| xm1p | pfet_01v8_lvt | 24/20 | 0.497 | −1.000 | 0.497 | 0.497 |
+| xm1n | pfet_01v8_lvt | 24/20 | 0.497 | 1.000 | 0.497 | 0.497 |
+| xpzp | pfet_01v8 | 4/16 | 0.732 | −0.533 | 0.390 | 0.397 |
+| xmskn | nfet_01v8 | 40/20 | 0.119 | 2.374 | 0.282 | 0.269 |
+| xmscp | nfet_01v8 | 29/20 | 0.139 | 1.892 | 0.264 | 0.229 |
+| xpzn | pfet_01v8 | 4/16 | 0.732 | 0.258 | 0.189 | 0.201 |
+| xpa, xpb (each) | pfet_01v8 | 4/5 | 1.309 | ∓0.124 | 0.163 | 0.166 |
+| xna, xnb (each) | nfet_01v8 | 2/12 | 0.685 | ∓0.165 | 0.113 | 0.101 |
+| xmnr | nfet_01v8 | 20/20 | 0.168 | 0.636 | 0.107 | 0.093 |
+| xpiz | pfet_01v8 | 4/16 | 0.732 | 0.140 | 0.102 | 0.098 |
+| xpref | pfet_01v8 | 4/16 | 0.732 | 0.136 | 0.100 | 0.099 |
+| xrzsp | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | −0.658 per % | 0.099 | 0.101 |
+| xrscp | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | 0.584 per % | 0.088 | 0.087 |
+| xrs2p | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | −0.572 per % | 0.086 | 0.085 |
+| 40 R0 and 10 RZ units | res_xhigh_po_0p35 | 0.35/135.8 | 0.673 % | | 0.059 | 0.059 |
+| every other device | | | | | 0.076 | 0.067 |
+| **total** | | | | | **1.52** | **1.50** |
+
+The twenty seeded samples of the threshold bench (schematic) read σ = 1.29 mV (positive trip) and 1.54 mV (negative trip) at tt, and 1.24 and 1.51 mV at ff, which agrees with the table. The table's total misses the 1.45 mV aimed for by 0.05 to 0.07 mV. M2 and its copy lead it, because they were shortened to 2/3 µm to meet the recovery row; the attempts to take the area elsewhere are in "Trip spread" above. The twenty samples still trip between 21.1 and 27.5 mV at tt and between 21.7 and 27.9 mV at ff.
+
+## Corner crossings
+
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the specification's ranges allow (crossings/eggwake_crossings.toml, kept out of signoff/ so that CI does not run it), on the schematic. The sampler's two rows fix their own temperatures, so its column gives the spread at 70 C and at 0 C at each crossing's process and supply. No block stopped working at any crossing. The sampler's spread at the slow corner and 0 C misses 1 kΩ, which the project row sampler_ron_spread_cold now holds and the pending list carries.
+
+| Crossing | Start-up settle_us, state_ok | Trip (mV) | Hysteresis (mV) | Sampler spread 70 C / 0 C (Ω) | Comparator decision at 1.2 V (ns) |
+|---|---|---|---|---|---|
+| ff, 1.62 V, 70 C | 129.7, 1 | 25.42 | 3.10 | 349 / 460 | 20.3 |
+| ff, 1.62 V, 0 C | 134.7, 1 | 25.21 | 3.04 | 349 / 460 | 18.3 |
+| ss, 1.62 V, 70 C | 209.4, 1 | 24.74 | 2.91 | 779 / 1241 | 27.1 |
+| ss, 1.98 V, 0 C | 160.0, 1 | 24.51 | 2.74 | 261 / 344 | 14.7 |
+| ff, 1.98 V, 0 C | 105.1, 1 | 25.34 | 3.07 | 126 / 167 | 11.1 |
+| ss devices, low R and C, 1.62 V, 0 C | 137.9, 1 | 24.37 | 2.76 | 779 / 1241 | 24.9 |
+| ff devices, high R and C, 1.98 V, 70 C | 163.6, 1 | 25.53 | 3.12 | 126 / 167 | 11.7 |
 
 ## Bias and detector (first cut)
 
