@@ -97,7 +97,7 @@ The ideal code of a differential input vd is floor(vd/LSB) + 512, clipped to 0 a
 
 While asleep, the samplers track the input onto the top plates, every bottom plate sits at vss, and only the bias, the detector, two synchroniser flops and the clock gate are active. When hi or lo rises, the synchronised flag enables the clock gate and the first conversion starts at its sampling cycle. A conversion takes 16 clock cycles: two tracking cycles, ten decisions, one cycle in which the code is registered and valid pulses while the bottom plates return to vss, and three more tracking cycles.
 
-U0 must be present when vdd passes 1.62 V on power-up, because the detector's bias starts from the supply ramp and settles to U0/R0 within about 0.2 ms. The flags pulse while the detector settles (up to 0.5 ms after 1.62 V at ss), so hold rst_n low for 1 ms after the supply reaches 1.62 V. The detector works for inputs from 0.1 to 0.95 V on each pin, which covers the specification's common mode of 0.55 to 0.65 V.
+U0 must be present when vdd passes 1.62 V on power-up, because the detector's bias starts from the supply ramp and settles to U0/R0 within about 0.2 ms. The flags pulse while the detector settles (up to 0.5 ms after 1.62 V on a 10 µs ramp at ss, and once as a 10 ms ramp ends at ff), so hold rst_n low until 1 ms after the supply has reached its final level. The detector works for inputs from 0.1 to 0.95 V on each pin, which covers the specification's common mode of 0.55 to 0.65 V.
 
 A conversion is quiet when both flags stayed low during all of its cycles and its code lies within 512 ± 20. The code condition keeps the macro awake for a fast signal outside the window, which can leave both flags low because the detector needs about 25 µs to follow. After 2^quiet_exp consecutive quiet conversions, awake falls at the end of cycle 15 and the gated clock stops in the tracking state.
 

@@ -6,9 +6,9 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 **Start-up held off by the supply ramp.** With the bias merged into the detector, every PMOS bias copies the degenerated diode line vp, and one start-up source (xsu) charges the follower gate while the node sen is low. On a 10 µs supply ramp the ramp coupled sen up to 1.33 V at tt, and the lvt leaker, which passes under 1 pA, took about 800 µs to pull it down, so IZ settled 984 µs after the supply passed 1.62 V at tt and not within 2.5 ms at ss. A 10 by 10 µm MIM capacitor (xcsen) now holds sen low through the ramp. Once IZ flows, the replica xrep lifts sen to within 5 µV of vdd at tt (45 µV at ff, 70 C), so xsu has no gate drive. The leaker then carries the whole leftover current of the start-up path, 19 to 27 pA at ff, 1.98 V, 70 C over five seeded samples (from the review runs listed in the design review).
 
-**iz line charged at IZ.** The sinks gated by iz carry about 3,300 µm² of gate, and with IZ alone charging them the iz line took 570 µs at tt to reach its working point after the bias had settled, and the Z nodes settled about 1.1 ms after the supply at ss. The start-up signal now also drives xsui, which lifts the iz line above its working point while the bias starts, and the line then discharges through the reference diode, which is fast from above. Both Z nodes are within 5 mV of their working points 470 µs after the supply passes 1.62 V at tt and 690 µs at ss. Both flags still pulse three times while the line settles (the last rise 268 µs after 1.62 V at tt and up to 475 µs at ss), so rst_n must be held for 1 ms after the supply reaches 1.62 V.
+**iz line charged at IZ.** The sinks gated by iz carry about 3,300 µm² of gate, and with IZ alone charging them the iz line took 570 µs at tt to reach its working point after the bias had settled, and the Z nodes settled about 1.1 ms after the supply at ss. The start-up signal now also drives xsui, which lifts the iz line above its working point while the bias starts, and the line then discharges through the reference diode, which is fast from above. Both Z nodes are within 5 mV of their working points 470 µs after the supply passes 1.62 V at tt and 690 µs at ss. Both flags still pulse three times while the line settles (the last rise 268 µs after 1.62 V at tt and up to 475 µs at ss), so rst_n must be held low until 1 ms after the supply has reached its final level.
 
-**Start-up bench against a slow ramp.** On a 10 ms ramp, with u0 arriving as the supply passes 1.62 V, IZ was already within 5 % of U0/R0 when the supply passed 1.62 V at tt, ss and ff (settle_us = 0), which shows that the bias starts without any capacitive kick. An earlier version of the bench ramped u0 together with the supply, so it measured the ramp of u0 rather than the bias, and it checked the Z nodes while the supply was still ramping at ff. The bench now brings u0 and the inputs to their levels as the supply passes 1.62 V and checks the final state one row time after the ramp ends. The 10 ms run is made with `signoff sim signoff/eggwake.toml startup --corner tt --at tramp=10000`.
+**Start-up bench against a slow ramp.** On a 10 ms ramp, with u0 arriving as the supply passes 1.62 V, IZ was already within 5 % of U0/R0 when the supply passed 1.62 V at tt, ss and ff (settle_us = 0, state_ok = 1, on the extracted detector of the final cell), which shows that the bias starts without any capacitive kick. Each flag pulsed once, before 1.62 V at tt and ss, and at ff 1.8 ms after it, as the ramp ended. An earlier version of the bench ramped u0 together with the supply, so it measured the ramp of u0 rather than the bias, and it checked the Z nodes while the supply was still ramping at ff. The bench now brings u0 and the inputs to their levels as the supply passes 1.62 V and checks the final state one row time after the ramp ends. The 10 ms run is made with `signoff sim signoff/eggwake.toml startup --corner tt --at tramp=10000`.
 
 **Sample 3 of the mismatch set.** Sample 3 of the 20 seeded samples stopped on a res_xhigh_po overflow (1.9e183) in gmin stepping with the first cut's separate bias cell. With the merged cell its operating point converges to the working state, and all 20 samples of the threshold and start-up benches run to their end at tt and ff without an ngspice error. The overflow was not traced further, because the circuit that produced it no longer exists.
 
@@ -23,6 +23,8 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 **Z clamps leaking at ff.** The lvt Z clamps, gated by vp, conducted within 0.1 V of the working point, and at ff, 70 C the far half's clamp carried 166 pA at the trip, which moved the ff trip from 24.5 to 26.1 mV. Standard-threshold 1/1 µm clamps fixed the trip (24.8 mV) but raised the recovery at ss from 31 to 37 µs, and lvt clamps of 4 and 10 µm did not move the recovery at all. The clamps are now standard 4/1 µm devices.
 
 **Follower phase margin.** Opened at Z with both halves coupled through RZ, the follower had 35.6° at tt and 31.3° at ff, because M1's capacitance to its well sits on X. Each well is now tied to X through 4 MΩ, which takes that capacitance off X above the crossover, and the comparison cascodes are 1/2 µm instead of 2/4 µm, which cuts the capacitance on cp. Running M1 at 2·IZ gave only 35.1° at ff for 20 nA more.
+
+**Step response against the margin.** On the first cut (before the well resistor), a 1 mV step on both inputs at 0.6 V common mode made xp overshoot by 9.3 % at tt, ringing at 22.0 kHz with a damping of 0.29 to 0.33, which a two-pole loop reads as 32° to 36°; the stability bench gave 35.6° for the coupled halves. At ss the ringing read 36° to 40° (bench 39.1°), and at ff 28° to 31° (bench 31.3°). A differential step rang with a damping of 0.63 (61°, bench 59.9° for the differential mode), so the bench's coupled view is the one that the transient follows. With the well resistor and the smaller cascodes the overshoot at tt and ff fell to 5.5 %. The runs were private copies of the stability bench's run folders with the loops closed, on the schematic, with the ringing fitted by Prony's method.
 
 **Flag delay.** The delay after a 60 mV step was 26.5 µs at tt and 31.0 µs at ss, and recovery after the far half was driven open 31.2 µs at ss. Z slews at about IZ, and cp charges from the small difference between the copy and its sink. Doubling the currents of each half made ss slower (35 µs), because Z then sits 0.12 V lower. M2 and its copy are now 2/3 µm instead of 2/8 µm, which takes most of their gate capacitance off Z, and the hysteresis current is 0.065·IZ instead of 0.05·IZ, which also regenerates the comparison node harder. The delay is 21.3 µs at tt and 24.0 µs at ss, and recovery 24.1 µs at ss.
 
