@@ -66,7 +66,7 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 1241 | | pending |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.03 | 24.43 | 25.55 | met |
 
-On eight cores `make test` took 30 minutes (1806 s) under .ci/run on a clean clone on 2026-12-25, with the same figures, and 36 minutes in the working tree while other simulations ran. Of that, the signoff of the drawn detector takes about 1.5 minutes and its planted fault a few seconds, the macro's rows 27 to 32 minutes and its planted fault 3 minutes. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes 50 to 86 s a run over its 43 runs, the recovery bench 38 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the last run the drawn detector's verdict was SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item on that list.
+On eight cores `make test` took 30 minutes (1806 s) under .ci/run on a clean clone on 2026-12-25, with the same figures, and 36 minutes in the working tree while other simulations ran. Of that, the signoff of the drawn detector takes about 1.5 minutes and its planted fault a few seconds, the macro's rows 26 to 32 minutes and its planted fault 3 minutes. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes 50 to 86 s a run over its 43 runs, the recovery bench 38 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the last run the drawn detector's verdict was SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item on that list.
 
 ## Open points
 
