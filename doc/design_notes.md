@@ -32,7 +32,7 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 **Wiring on the drawn detector.** The first drawn detector flagged a 60 mV step after 41.4 µs at tt against 25.7 µs on the schematic, and its hysteresis read 3.76 mV, because cp, ip and Z carried 13 to 39 fF of wiring each. Its full-scale steps also kicked s0 to 0.189 to 0.207 V through 17 fF between the RZ units, which swing with the inputs, and their R0 neighbours. The comparison chains now sit next to their Z devices, each RZ unit has a vss dummy on each side, and cp carries 5 fF.
 
-**Recovery of the drawn detector (open).** On the extracted detector the flag delay after a 60 mV step is 26.3 µs at tt and 30.0 µs at ss, against 21.3 and 24.0 µs on the schematic, and recovery is 27.5 µs at tt and 30.8 µs at ss against 25 µs. Removing the wiring capacitors of one net group at a time from the extracted netlist (recovery bench at ss) showed where the time goes: the sink cascode nodes ycp and ycn (67 fF, 2.7 µs), ip and in (17 fF, 2.3 µs), cp and cn (9 fF, 1.6 µs), the hysteresis stack nodes (36 fF, 1.0 µs), and Y and Z (0.8 µs each). Three layout rounds brought recovery at tt from 43.9 µs to 34.7, 29.4 and 27.5 µs, with local metal3 for cp, ip and Z and quiet tracks beside the cascode nodes. With every wiring capacitor removed the extracted detector still reads 24.8 µs at ss, and each femtofarad on cp costs about 0.35 µs, so the last microseconds need a faster comparison in the schematic (more current into cp, or a regenerative stage ahead of the first inverter), not more wiring work.
+**Recovery of the drawn detector (open).** On the extracted detector the flag delay after a 60 mV step is 26.3 µs at tt and 30.0 µs at ss, against 21.3 and 24.0 µs on the schematic, and recovery is 27.5 µs at tt and 30.8 µs at ss against 25 µs. Removing the wiring capacitors of one net group at a time from the extracted netlist (recovery bench at ss) showed where the time goes: the sink cascode nodes ycp and ycn (67 fF, 2.7 µs), ip and in (17 fF, 2.3 µs), cp and cn (9 fF, 1.6 µs), the hysteresis stack nodes (36 fF, 1.0 µs), and Y and Z (0.8 µs each). Three layout rounds brought recovery at tt from 43.9 µs to 34.7, 29.4 and 27.5 µs, with local metal3 for cp, ip and Z and quiet tracks beside the cascode nodes. With every wiring capacitor removed the extracted detector still reads 24.8 µs at ss, and each femtofarad on cp costs about 0.35 µs, so the last microseconds need a faster comparison in the schematic, not more wiring work. One such attempt was estimated on the extracted netlist of `make test` by editing its devices: copies of 4/3 µm with 10 MΩ of degeneration and twice the comparison and hysteresis sinks, which double the current into cp, read 31.7 µs at tt and 37.1 µs at ss, slower than now, because the larger copies load Z. A regenerative stage ahead of the first inverter is the next candidate.
 
 **Follower margin on the drawn detector.** On an earlier layout the extracted detector's follower had 49.6° at tt and 60.8° at ss, but 40.6° at ff. The stability bench adds its 100 fF estimate on X only for a schematic, because an extracted X already carries its well and wiring. At ff the Y nodes' wiring (87 fF each, 19 fF of it between yp and yn) put a pole near the crossover: with the Y wiring capacitors removed from the extracted netlist the margin was 47.9°. The well resistor was already at its best at 4 MΩ (1, 2, 8 and 16 MΩ gave 24.3°, 32.6°, 35.8° and 23.2° at ff), and a Miller capacitor from Z to X gave only 42.8° with 10 fF and 44.3° with 25 fF. The last layout round cut the Y wiring to 76 fF and the yp–yn coupling to 12 fF, and the extracted margin in `make test` is 61.2° at tt, 70.3° at ss and 51.1° at ff.
 
