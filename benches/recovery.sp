@@ -96,11 +96,26 @@ let lrise = (lup[1,n-1] - lup[0,n-2]) gt 0.5
 let lfall = (lup[0,n-2] - lup[1,n-1]) gt 0.5
 
 * brackets from the 4 V/s ramps
-let inramp = tv lt ts * 1e-6
-let trip_h = vecmax(vdv * hrise * inramp)
-let rel_h = vecmax(vdv * hfall * inramp)
-let trip_l = vecmax(vdv * lrise * inramp)
-let rel_l = vecmax(vdv * lfall * inramp)
+* Each bracket is the first edge of its kind in its own ramp, so that a
+* flag that chattered on a ramp cannot stand in for the release.
+let t1 = 21e-6
+let t2 = t1 + tr * 1e-6
+let t3 = t1 + 2 * tr * 1e-6
+let t4 = 31e-6 + 2 * tr * 1e-6
+let t5 = t4 + tr * 1e-6
+let t6 = t4 + 2 * tr * 1e-6
+let hit = hrise * (tv gt t1) * (tv lt t2)
+let first = vecmin(tv + (1 - hit))
+let trip_h = vecmax(vdv * (tv eq first))
+let hit = hfall * (tv gt t2) * (tv lt t3)
+let first = vecmin(tv + (1 - hit))
+let rel_h = vecmax(vdv * (tv eq first))
+let hit = lrise * (tv gt t4) * (tv lt t5)
+let first = vecmin(tv + (1 - hit))
+let trip_l = vecmax(vdv * (tv eq first))
+let hit = lfall * (tv gt t5) * (tv lt t6)
+let first = vecmin(tv + (1 - hit))
+let rel_l = vecmax(vdv * (tv eq first))
 if trip_h lt vlo | rel_h lt vlo | trip_l lt vlo | rel_l lt vlo
   echo "check: a flag did not switch on the bracketing ramps"
   quit
