@@ -48,11 +48,12 @@ set devices {
   xpzp   pfet_01v8       4     16    zp    vp    szp   vdd
   xczp   pfet_01v8       4     1     vss   vp    zp    vdd
   xcyp   pfet_01v8_lvt   1     1     vss   q     yp    vdd
-  xrs2p  res_xhigh_po_0p35 0.35 2716  vdd   s2p
+  xrs2p  res_xhigh_po_0p35 0.35 4074  vdd   s2p
   xm2p   pfet_01v8       2     3     xp    zp    s2p   vdd
-  xrscp  res_xhigh_po_0p35 0.35 2716  vdd   scp
+  xrscp  res_xhigh_po_0p35 0.35 4074  vdd   scp
   xmcp   pfet_01v8       2     3     cp    zp    scp   vdd
   xmccp  nfet_01v8       1     2     cp    vb3   ycp   vss
+  xccp   nfet_01v8       1     2     vdd   vb3   cp    vss
   xmscp  nfet_01v8       29    20    ycp   iz    vss   vss
   xmsp   nfet_01v8       1     0.5   ycp   ip    hp    vss
   xmhp   nfet_01v8       2.6   20    hp    iz    gp    vss
@@ -74,11 +75,12 @@ set devices {
   xpzn   pfet_01v8       4     16    zn    vp    szn   vdd
   xczn   pfet_01v8       4     1     vss   vp    zn    vdd
   xcyn   pfet_01v8_lvt   1     1     vss   q     yn    vdd
-  xrs2n  res_xhigh_po_0p35 0.35 2716  vdd   s2n
+  xrs2n  res_xhigh_po_0p35 0.35 4074  vdd   s2n
   xm2n   pfet_01v8       2     3     xn    zn    s2n   vdd
-  xrscn  res_xhigh_po_0p35 0.35 2716  vdd   scn
+  xrscn  res_xhigh_po_0p35 0.35 4074  vdd   scn
   xmcn   pfet_01v8       2     3     cn    zn    scn   vdd
   xmccn  nfet_01v8       1     2     cn    vb3   ycn   vss
+  xccn   nfet_01v8       1     2     vdd   vb3   cn    vss
   xmscn  nfet_01v8       29    20    ycn   iz    vss   vss
   xmsn   nfet_01v8       1     0.5   ycn   in    hn    vss
   xmhn   nfet_01v8       2.6   20    hn    iz    gn    vss
@@ -109,9 +111,9 @@ set bend_length 0.13
 # Rows from the bottom up: name and fingers; NAME:a and NAME:b are the halves of NAME.
 # Row 0 holds both comparison chains, the negative one the mirror image of the positive.
 set rows {
-  {xnbp 2 xnap 2 xnop 1 xpop 1 xmsp 1 xnip 1 xpip 1 xmccp 1 xmcp 1 xm3p 1 xczp 1 xm2p 1 xpzp 1
+  {xnbp 2 xnap 2 xnop 1 xpop 1 xmsp 1 xnip 1 xpip 1 xccp 1 xmccp 1 xmcp 1 xm3p 1 xczp 1 xm2p 1 xpzp 1
    xmcr 1 xmb1 1
-   xpzn 1 xm2n 1 xczn 1 xm3n 1 xmcn 1 xmccn 1 xpin 1 xnin 1 xmsn 1 xpon 1 xnon 1 xnan 2 xnbn 2}
+   xpzn 1 xm2n 1 xczn 1 xm3n 1 xmcn 1 xmccn 1 xccn 1 xpin 1 xnin 1 xmsn 1 xpon 1 xnon 1 xnan 2 xnbn 2}
   {xmskn:a 1 xmskp:a 1 xmscn:a 1 xmscp:a 1 xmnr 1 xmscp:b 1 xmscn:b 1 xmskp:b 1 xmskn:b 1}
   {xpqp 1 xpap 1 xcyp 1 xm1p:a 1 xm1n:a 1 xm1n:b 1 xm1p:b 1 xcyn 1 xpan 1 xpqn 1}
   {xpbp 1 xmgp 1 xmhp 1 xpt1 1 xpt2 1 xpt3 1 xpt4 1 xmhn 1 xmgn 1 xpbn 1}
@@ -131,7 +133,7 @@ set hanging {xczp xpzp xpzn xczn}
 # Devices drawn flipped left to right. The right halves of the mirror row face
 # their left halves, which keeps the tracks of ycp and ycn short.
 set flipped {xmscp:b xmscn:b xmskp:b xmskn:b
-  xmccp xmcp xm3p xpzp
+  xccp xmccp xmcp xm3p xpzp
   xnbn xnan xnon xpon xmsn xnin xpin xczn xm2n xcyn xpan xpqn xpbn xmgn xmhn}
 
 # Nets kept short and clear of neighbouring tracks, the most sensitive first
