@@ -7,6 +7,12 @@
 .include ../cells/eggwake_analog.spice
 .include sar_ctrl_rtl.spice
 
+* With the well-switched sampler, the operating point of seeded sample 4 ran a
+* res_xhigh_po unit of the detector to 6.6e191 V in gmin stepping, an ngspice
+* error. A 1e15 ohm shunt on every node keeps the units from running away, as
+* in the detector's own benches.
+.option rshunt=1e15
+
 * supplies and references
 Vvdd vdd 0 {vdd}
 Vvref vref_src 0 {vref}

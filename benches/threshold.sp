@@ -2,7 +2,13 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/detector.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option scale=1e-6 noinit method=gear reltol=1e-4 abstol=1e-15
+.option scale=1e-6 noinit method=gear reltol=1e-5 abstol=1e-15
+
+* With reltol = 1e-4, three of the twenty ff samples hung in a hold probe just
+* past the trip. As the first inverter's output crossed the hysteresis switch's
+* threshold, one 10 ns step accepted a false solution with iz at -0.3 V, and the
+* run crawled on from there. A tenfold tighter reltol keeps the step on the
+* physical branch.
 
 * In some mismatch samples the operating point's Newton and gmin steps drove
 * the res_xhigh_po strings to 1e277 V and stopped the run on an overflow. The
@@ -18,19 +24,26 @@
 .param fast=1 vpre=0 vlev=0 hold=8m
 .param vlo=0.017 vhi=0.034 rate=4
 .param tr={(vhi-vlo)/rate}
-.csparam tr={tr} vlo={vlo} vhi={vhi} hold={hold} u0v={u0} half={vdd/2}
+
+* Every run starts from zero (uic) on a 10 us supply ramp, as in the start-up
+* bench, and the cases begin after a 1.5 ms settling time. The operating point
+* of some mismatch samples landed on a second solution with a flag high at zero
+* input, which none of the supply-ramp runs reached.
+.param tpre=1500u tramp=10u
+.param tmin={tramp*1.62/vdd}
+.csparam tr={tr} vlo={vlo} vhi={vhi} hold={hold} u0v={u0} half={vdd/2} tpre={tpre}
 
 * supplies, u0 through 10 kOhm
-vsupd vddd 0 {vdd}
-vu0 u0s 0 {u0}
+vsupd vddd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vu0 u0s 0 dc {u0} pwl(0 0 {tmin} {u0})
 ru0 u0s u0 10k
 
 * differential input: the bracketing ramps plus a held probe level
 vfast vf 0 pwl(
-+ 0 0  20u 0  21u {fast*vlo}  {21u+tr} {fast*vhi}  {21u+2*tr} {fast*vlo}  {22u+2*tr} 0
-+ {40u+2*tr} 0  {41u+2*tr} {-fast*vlo}  {41u+3*tr} {-fast*vhi}  {41u+4*tr} {-fast*vlo}  {42u+4*tr} 0)
-vprobe vd vf pwl(0 0  20u 0  21u {vpre}  120u {vpre}  121u {vlev}  {121u+hold} {vlev})
-vcm cm 0 0.6
++ 0 0  {tpre+20u} 0  {tpre+21u} {fast*vlo}  {tpre+21u+tr} {fast*vhi}  {tpre+21u+2*tr} {fast*vlo}  {tpre+22u+2*tr} 0
++ {tpre+40u+2*tr} 0  {tpre+41u+2*tr} {-fast*vlo}  {tpre+41u+3*tr} {-fast*vhi}  {tpre+41u+4*tr} {-fast*vlo}  {tpre+42u+4*tr} 0)
+vprobe vd vf pwl(0 0  {tpre+20u} 0  {tpre+21u} {vpre}  {tpre+120u} {vpre}  {tpre+121u} {vlev}  {tpre+121u+hold} {vlev})
+vcm cm 0 dc 0.6 pwl(0 0 {tmin} 0.6)
 esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
 rsp sp vinp 10k
@@ -50,16 +63,21 @@ set num_threads=1
 save v(vd) v(hi) v(lo) v(xdet.s0)
 
 * bracketing ramps, from the working state inside the window
-let tstop = 50e-6 + 4 * tr
-tran 1u $&tstop 0 10u
+let tstop = tpre + 50e-6 + 4 * tr
+tran 1u $&tstop 0 10u uic
 let n = length(time)
 let s0 = v(xdet.s0)
 let hiv = v(hi)
 let lov = v(lo)
-let settled = abs(s0[1] - u0v) lt 0.05 * u0v & hiv[1] lt half & lov[1] lt half
-let biased = vecmin(s0) gt 0.95 * u0v & vecmax(s0) lt 1.05 * u0v
+let cases = time ge tpre
+let quiet = cases * (time lt tpre + 20e-6)
+let flags_start = vecmax((hiv + lov) * quiet)
+let settled = flags_start lt half
+let s0_low = vecmin(s0 + 1 - cases)
+let s0_high = vecmax(s0 * cases)
+let biased = s0_low gt 0.95 * u0v & s0_high lt 1.05 * u0v
 if settled = 0 | biased = 0
-  echo "check: the detector is not in its working state (v(s0) from $&vecmin(s0) to $&vecmax(s0) V)"
+  echo "check: the detector is not in its working state (v(s0) from $&s0_low to $&s0_high V after the settling time)"
   quit
 end
 let vdv = abs(v(vd))
@@ -73,10 +91,10 @@ let vv = vdv[1,n-1]
 let tw = time[1,n-1]
 
 * first edge of each kind in its own ramp
-let t1 = 21e-6
+let t1 = tpre + 21e-6
 let t2 = t1 + tr
 let t3 = t1 + 2 * tr
-let t4 = 41e-6 + 2 * tr
+let t4 = tpre + 41e-6 + 2 * tr
 let t5 = t4 + tr
 let t6 = t4 + 2 * tr
 let edges = vector(4)
@@ -132,16 +150,19 @@ while k < 4
     alterparam vlev = $&level
     alterparam vpre = $&pre
     reset
-    tran 2u 8.2m 0 20u
+    let tprobe = tran1.tpre + 8.2e-3
+    tran 2u $&tprobe 0 20u uic
     set probe = $curplot
     let m = length(time)
     let fl = v(hi)
     if tran1.flag = 1
       let fl = v(lo)
     end
+    let cases = time ge tran1.tpre
     let up = fl[m-1] gt tran1.half
-    let armed = vecmax(fl) gt tran1.half
-    let ok = vecmin(v(xdet.s0)) gt 0.95 * tran1.u0v & vecmax(v(xdet.s0)) lt 1.05 * tran1.u0v
+    let armed = vecmax(fl * cases) gt tran1.half
+    let s0p = v(xdet.s0)
+    let ok = vecmin(s0p + 1 - cases) gt 0.95 * tran1.u0v & vecmax(s0p * cases) lt 1.05 * tran1.u0v
     set up = "$&up"
     set armed = "$&armed"
     set ok = "$&ok"
