@@ -24,26 +24,26 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 228 × 306 µm, 70,088 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. All figures were made by `make test` in the working tree on 2026-12-25 (signoff/eggwake.toml and signoff/detector.toml), and each is the figure that run printed for its row and corner.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by `signoff sim signoff/eggwake.toml BENCH` runs of each bench at its rows' corners and samples on 2026-12-25, on the sources of this commit, and each is the figure that run printed for its row and corner. The comparator's offset row is from the last `make test` before this commit, because the comparator did not change.
 
 ![Detector layout](doc/detector_layout.png)
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| wake_threshold_high | 19 to 31 mV | 25.03 | 24.43 | 25.55 | met |
-| wake_threshold_low | 19 to 31 mV | 25.00 | 24.40 | 25.53 | met |
-| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.04 to 29.52 | | | met |
-| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 22.11 to 26.99 | | | met |
-| hysteresis (stretch) | 2 to 4 mV | 2.97 | 2.76 | 3.19 | met |
+| wake_threshold_high | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
+| wake_threshold_low | 19 to 31 mV | 25.03 | 24.50 | 25.53 | met |
+| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.13 to 27.36 | | | met |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 20.93 to 26.35 | | | met |
+| hysteresis (stretch) | 2 to 4 mV | 2.97 | 2.76 | 3.15 | met |
 | main_function_typical | 1 | 1 | | | met |
 | main_function | 1 | 1 | 1 | 1 | met |
-| sleep_current | at most 250 nA, tt | 92.5 (logic 40.9) | | | met |
-| wake_latency | at most 50 µs | 38.5 | 41.5 | 34.5 | met |
-| static_accuracy | at most 8 LSB | 4 | 3 | 5 | met |
+| sleep_current | at most 250 nA, tt | 98.7 (logic 40.9) | | | met |
+| wake_latency | at most 50 µs | 25.5 | 26.5 | 24.5 | met |
+| static_accuracy | at most 8 LSB | 4 | 3 | 6 | met |
 | active_current | at most 5 µA, tt | 1.43 (logic 1.01, reference 0.21) | | | met |
-| bias_loop_stability | at least 45° | 85.2 | 85.2 | 84.7 | met |
-| follower_loop_stability | at least 45° | 61.2 | 70.3 | 51.1 | met |
-| bias_startup | at most 1000 µs | 157 | 220 | 120 | met |
+| bias_loop_stability | at least 45° | 85.3 | 85.2 | 84.7 | met |
+| follower_loop_stability | at least 45° | 59.8 | 67.2 | 48.1 | met |
+| bias_startup | at most 1000 µs | 157 | 221 | 120 | met |
 | model_agreement | at most 2 LSB | | | | pending, no model |
 | enob | at least 9.0 bit, ss 70 C | | | | pending, no model |
 | dnl (stretch) | at most 0.5 LSB | | | | not measured, no model |
@@ -54,25 +54,23 @@ The project's configurations add rows of their own.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| detector_recovery | at most 25 µs | 27.5 | 30.8 | 22.8 | pending (tt, ss) |
+| detector_recovery | at most 25 µs | 17.1 | 21.5 | 13.7 | met |
 | detector_spurious_flags | 0 | 0 | 0 | 0 | met |
 | detector_extra_edges | 0 | 0 | 0 | 0 | met |
-| wake_threshold_high_mismatch_ff, wake_threshold_low_mismatch_ff | 19 to 31 mV, 20 samples at ff | | | 22.60 to 29.89, 22.77 to 27.47 | met |
-| bias_startup_mismatch | at most 1000 µs, 20 samples at tt | 153 to 162 | | | met |
+| wake_threshold_high_mismatch_ff, wake_threshold_low_mismatch_ff | 19 to 31 mV, 20 samples at ff | | | 22.75 to 27.81, 21.58 to 26.94 | met |
+| bias_startup_mismatch | at most 1000 µs, 20 samples at tt | 154 to 162 | | | met |
 | detector_startup_state | 1 | 1 | 1 | 1 | met |
 | fullscale_accuracy | at most 8 LSB, 5 samples at tt | 4 to 5 | | | met |
 | comparator_offset | 3σ at most 5.2 mV, 20 samples at tt | 4.03 | | | met |
-| sampler_ron_spread | at most 1 kΩ, ss 70 C | | 779 | | met |
-| sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 1241 | | pending |
-| detector_trip_high (detector.toml) | 19 to 31 mV | 25.03 | 24.43 | 25.55 | met |
+| sampler_ron_spread | at most 1 kΩ, ss 70 C | | 535 | | met |
+| sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
+| detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
 
-On eight cores `make test` took 30 minutes (1806 s) under .ci/run on a clean clone on 2026-12-25, with the same figures, and 36 minutes in the working tree while other simulations ran. Of that, the signoff of the drawn detector takes about 1.5 minutes and its planted fault a few seconds, the macro's rows 26 to 32 minutes and its planted fault 3 minutes. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes 50 to 86 s a run over its 43 runs, the recovery bench 38 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the last run the drawn detector's verdict was SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item on that list.
+The last timed `make test` under .ci/run on a clean clone took 30 minutes (1806 s) on eight cores, before the threshold bench started each run from a supply ramp. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 3 minutes a run over its 43 runs, because each run now starts from a supply ramp, the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
 
 ## Open points
 
-- The drawn detector flags a 60 mV step after 26.3 µs at tt and 30.0 µs at ss, 5 to 6 µs later than its schematic, mostly through the wiring on the comparison nodes, so its recovery after the far half was driven open misses the project's 25 µs at tt and ss. The wake latency still meets 50 µs at every corner (41.5 µs at ss).
-- The trip's σ from the device table is 1.52 mV at tt and 1.50 mV at ff against the 1.45 mV aimed for. The 20-sample rows are met at tt and ff.
-- The sampler's on-resistance spread at ss and 0 C is 1241 Ω against 1 kΩ.
+- The first flag inverter switches near 1 V (1.05 V at tt) instead of near 0.37 V, because its 4/1 µm starving sink carries less than its PMOS stack. The rows are met, but at the smallest overdrive the hysteresis regenerates late (design notes).
 - The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V. With the comparator's offset over five seeded samples, the full-scale levels read 4 to 5 LSB of the 8 LSB allowed.
 - The model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
 

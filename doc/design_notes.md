@@ -32,9 +32,21 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 **Wiring on the drawn detector.** The first drawn detector flagged a 60 mV step after 41.4 µs at tt against 25.7 µs on the schematic, and its hysteresis read 3.76 mV, because cp, ip and Z carried 13 to 39 fF of wiring each. Its full-scale steps also kicked s0 to 0.189 to 0.207 V through 17 fF between the RZ units, which swing with the inputs, and their R0 neighbours. The comparison chains now sit next to their Z devices, each RZ unit has a vss dummy on each side, and cp carries 5 fF.
 
-**Recovery of the drawn detector (open).** On the extracted detector the flag delay after a 60 mV step is 26.3 µs at tt and 30.0 µs at ss, against 21.3 and 24.0 µs on the schematic, and recovery is 27.5 µs at tt and 30.8 µs at ss against 25 µs. Removing the wiring capacitors of one net group at a time from the extracted netlist (recovery bench at ss) showed where the time goes: the sink cascode nodes ycp and ycn (67 fF, 2.7 µs), ip and in (17 fF, 2.3 µs), cp and cn (9 fF, 1.6 µs), the hysteresis stack nodes (36 fF, 1.0 µs), and Y and Z (0.8 µs each). Three layout rounds brought recovery at tt from 43.9 µs to 34.7, 29.4 and 27.5 µs, with local metal3 for cp, ip and Z and quiet tracks beside the cascode nodes. With every wiring capacitor removed the extracted detector still reads 24.8 µs at ss, and each femtofarad on cp costs about 0.35 µs, so the last microseconds need a faster comparison in the schematic, not more wiring work. One such attempt was estimated on the extracted netlist of `make test` by editing its devices: copies of 4/3 µm with 10 MΩ of degeneration and twice the comparison and hysteresis sinks, which double the current into cp, read 31.7 µs at tt and 37.1 µs at ss, slower than now, because the larger copies load Z. A regenerative stage ahead of the first inverter is the next candidate.
+**Recovery of the drawn detector.** On the extracted detector the flag delay after a 60 mV step was 26.3 µs at tt and 30.0 µs at ss, against 21.3 and 24.0 µs on the schematic, and recovery was 27.5 µs at tt and 30.8 µs at ss against 25 µs. Removing the wiring capacitors of one net group at a time from the extracted netlist (recovery bench at ss) showed where the time goes: the sink cascode nodes ycp and ycn (67 fF, 2.7 µs), ip and in (17 fF, 2.3 µs), cp and cn (9 fF, 1.6 µs), the hysteresis stack nodes (36 fF, 1.0 µs), and Y and Z (0.8 µs each). Three layout rounds brought recovery at tt from 43.9 µs to 34.7, 29.4 and 27.5 µs, with local metal3 for cp, ip and Z and quiet tracks beside the cascode nodes. With every wiring capacitor removed the extracted detector still reads 24.8 µs at ss, and each femtofarad on cp costs about 0.35 µs, so the last microseconds need a faster comparison in the schematic, not more wiring work. One such attempt was estimated on the extracted netlist of `make test` by editing its devices: copies of 4/3 µm with 10 MΩ of degeneration and twice the comparison and hysteresis sinks, which double the current into cp, read 31.7 µs at tt and 37.1 µs at ss, slower than before, because the larger copies load Z.
 
-**Follower margin on the drawn detector.** On an earlier layout the extracted detector's follower had 49.6° at tt and 60.8° at ss, but 40.6° at ff. The stability bench adds its 100 fF estimate on X only for a schematic, because an extracted X already carries its well and wiring. At ff the Y nodes' wiring (87 fF each, 19 fF of it between yp and yn) put a pole near the crossover: with the Y wiring capacitors removed from the extracted netlist the margin was 47.9°. The well resistor was already at its best at 4 MΩ (1, 2, 8 and 16 MΩ gave 24.3°, 32.6°, 35.8° and 23.2° at ff), and a Miller capacitor from Z to X gave only 42.8° with 10 fF and 44.3° with 25 fF. The last layout round cut the Y wiring to 76 fF and the yp–yn coupling to 12 fF, and the extracted margin in `make test` is 61.2° at tt, 70.3° at ss and 51.1° at ff.
+**Comparison node collapsed while the flag was low.** The waveforms of the recovery bench at ss (extracted) showed that the whole delay sat in the comparison, not in the follower. While a flag is low, the comparison sink with its hysteresis share (1.515·IZ) takes more than the copy gives (IZ), so cp, ycp and hp fell to about 20 mV, with the sink and its cascode in triode. After a step the copy overtook the sink within 6 µs, but about 100 fF of sink drain and wiring on ycp, hp and cp then had to be recharged from 20 mV to about 0.25 V, which took until 23 µs, and the two inverters another 6 µs. An NMOS of 1/2 µm from vdd to each comparison node, gated by vb3 (xccp, xccn), now supplies the difference at about the cascode's level, so the sink stays saturated, and the clamp is off long before cp reaches the first inverter's threshold. Each clamp carries about 0.5·IZ (2.6 nA) while its flag is low. On the extracted detector the recovery bench reads a delay of 12.7, 13.3 and 12.1 µs and a recovery of 17.1, 21.5 and 13.7 µs at tt, ss and ff, with no spurious flag and no extra edge (`signoff sim signoff/eggwake.toml recovery --corner C --samples 0`, on the final cell with the 30 MΩ shunts below).
+
+**Follower margin on the drawn detector.** On an earlier layout the extracted detector's follower had 49.6° at tt and 60.8° at ss, but 40.6° at ff. The stability bench adds its 100 fF estimate on X only for a schematic, because an extracted X already carries its well and wiring. At ff the Y nodes' wiring (87 fF each, 19 fF of it between yp and yn) put a pole near the crossover: with the Y wiring capacitors removed from the extracted netlist the margin was 47.9°. The well resistor was already at its best at 4 MΩ (1, 2, 8 and 16 MΩ gave 24.3°, 32.6°, 35.8° and 23.2° at ff), and a Miller capacitor from Z to X gave only 42.8° with 10 fF and 44.3° with 25 fF. The last layout round cut the Y wiring to 76 fF and the yp–yn coupling to 12 fF, and the extracted margin in `make test` is 61.2° at tt, 70.3° at ss and 51.1° at ff. That margin did not survive the comparison clamps.
+
+**Follower margin after the comparison clamps.** With the clamps the extracted follower margin fell from 61.2° to 49.0° at tt and from 51.1° to 38.1° at ff. The old figure had leaned on a parasitic path. With the comparison sink in triode, its large gate-to-drain capacitance coupled the copy's drain into the iz line, which gates M1's sinks, and that formed a leading path around the loop. In the opened loop at 10 kHz, iz moved by 1.9 % of the signal injected at Z without the clamp and by 0.07 % with it, and removing only the clamp of the opened half brought that half back from 58.3° to 75.3° at tt. A margin that rests on a sink in triode is not kept. M2 and its copy now take 30 MΩ of degeneration (thirty units) instead of 20 MΩ, which lowers the loop's transconductance and moves its crossover away from the poles at X and Y. The extracted margins are 59.8° at tt, 67.2° at ss and 48.1° at ff (`signoff sim signoff/eggwake.toml stability`), and 48.1° to 67.1° at the seven crossings of crossings/eggwake_crossings.toml on the extracted detector, the lowest at ff, 1.62 V, 70 C. The other candidates were estimated at ff on the opened extracted netlist by editing its devices: 25 MΩ gave 43.6°, the cascodes xm3p and xm3n at L = 1 µm gave 42.6° (and would move Y off the reference's drain voltage), and 10 fF from X to Z gave 37.4°. 40 MΩ gave 58.6°, but on the recovery bench at ss it raised the delay from 12.6 to 15.2 µs and produced one spurious flag, so it was not taken. The shunt degeneration also divides the mismatch of M2 and its copy further (see the table below). The cell grew from 70,088 to 80,227 µm².
+
+**Step response against the margin.** A 1 mV step on the series source of each Z break, with the loops closed, gives the return side's −T/(1+T). The common-mode step (both breaks) overshoots by 5.0 % at tt, 3.8 % at ss and 8.5 % at ff, and the single-half and differential steps by 0.7 % to 3.3 %. A two-pole loop reads these as 65°, 66° and 60° for the common mode, against the bench's 59.8°, 67.2° and 48.1° for the coupled halves. The order of the corners agrees, but the step also carries a direct feedthrough of about 69 % through the gate capacitance of M2 and its copy, so at ff the two-pole reading is optimistic and the bench's figure is the one held. The runs were private copies of the stability bench's run folders (extracted detector), with the step in place of the AC sources.
+
+**Threshold bench hung in three ff samples.** With the clamps and the 30 MΩ shunts, three of the twenty ff samples (3, 10 and 19) did not finish within 30 minutes. Sample 19 was traced in a private copy of its run folder. Its sixth hold probe of the positive trip sat 0.02 mV past the static trip, so cp crept to 1.26 V and the first inverter's output fell at about 0.65 V/ms. When that output crossed about 0.46 V, 2.86 ms into the probe, one 10 ns step accepted a false solution with iz at −0.3 V and vp above vdd, and the run crawled on from there. With reltol = 1e-5 (or a 1 µs step ceiling, or without KLU) the same probe stays on the physical branch, and samples 3 and 19 then finish in under two minutes. Sample 2 at tt, which had stopped on "a flag did not switch on the bracketing ramps", also runs through with reltol = 1e-5 (trips of 26.30 and 23.92 mV). With reltol = 1e-5 for the whole bench, however, sample 7 at tt and sample 12 at ff stopped on "timestep too small" at the first time point after the operating point, and neither a 1e-14 abstol nor 50 iterations a time point cleared them. Sample 10 at ff had never reached the ramps: its operating point converged with hi high and the Z nodes at 0.62 and 1.31 V, and the same sample's operating point moved to the working state when the clamps were removed or the shunts set back to 20 MΩ, so the operating point of these samples follows the numerics, not the circuit. Every run of the threshold bench now starts from zero (uic) on a 10 µs supply ramp, as the start-up bench does, and its cases begin after 1.5 ms, with reltol = 1e-5. All 43 runs then finish, with the same trips at the three corners to 0.001 mV, and a run takes about 3 minutes instead of 1 to 1.5.
+
+**First inverter's threshold (open).** The trace above also showed that the first flag inverter switches far higher than it was sized for. Its 4/1 µm starving sink, gated by iz, carries 5.9 nA at tt, 4.6 nA at ss and 7.8 nA at ff, 70 C, while its stack of two 0.42/20 µm PMOS devices, gated by vp, carries 10.5, 13.7 and 8.5 nA. The pull-down can only win once cp has nearly cut off the inverter's PMOS, so a DC sweep of a replica inverter on the detector's own bias lines switches at 1.05 V at tt, 0.82 V at ss and 1.24 V at ff, not near 0.37 V. A 16/1 µm sink would bring it to 0.38, 0.47 and 0.29 V, but at ff that is within about 0.05 V of the level at which the comparison clamp holds cp while the flag is low. The detector meets its rows with the high threshold, because cp swings to near vdd once the copy wins. The cost is a slow decision at the smallest overdrive, where the hysteresis switch (gated by the first inverter's output) only starts to regenerate after that output has slewed down by more than a volt. No change was made. The replica runs are private decks on the operating point of the threshold bench at each corner (schematic bias).
+
+**Start-up reference on a second solution.** Of the twenty seeded start-up samples at tt, sample 14 printed state_ok = 0. Its reference, the plain operating point at full supply that the bench compares the end of the run with, converged with both Z nodes near 1.56 V, while the transient from zero ended at zp = 0.745 V and zn = 0.792 V, within 5 mV of the other samples. The row detector_startup_state holds state_ok only at the three corners, where the reference is the working point, so the miss stands in no row. The bench's reference was not changed.
 
 **Node shunts and the follower margin.** A 1e12 Ω shunt on every node, tried to stop the resistor overflow, lowered the schematic follower margin at ff from 47° to 31°, because Z is a node of teraohms. The benches use 1e15 Ω, which stops the overflow in all 60 seeded samples of the threshold and start-up benches and leaves the margin at ff at 47.0°. At tt the 1e15 Ω shunt itself moves the schematic margin from 46.9° to 65.1°, so the figure rests on the Z node's leakage and should be read with that spread in mind.
 
@@ -42,46 +54,46 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 ## Trip spread by device
 
-The table gives each device's share of the trip's σ on the schematic of the current cell. `tclsh doc/sigma/sensitivity.tcl RUNFOLDER OUTFILE` shifts each MOS gate by 2 mV through a series source (and stretches each resistor by 2 %), takes the trip of the positive half on a 4 V/s ramp, and multiplies the sensitivity by the kit's σVth for the device's area (σ of R in % for resistors). It was run on the threshold run folders of `signoff sim signoff/eggwake.toml threshold --corner tt` and `--corner ff`. The ramp's lag is common to every run, so it cancels in the differences. Three runs at tt and one at ff gave no trip (two R0 units, xmf, and xsui at ff) and count as zero, while their siblings give 0.004 mV or less. Devices under 0.05 mV at both corners are summed in one row.
+The table gives each device's share of the trip's σ on the schematic of the current cell. `tclsh doc/sigma/sensitivity.tcl RUNFOLDER OUTFILE` shifts each MOS gate by 2 mV through a series source (and stretches each resistor by 2 %), takes the trip of the positive half on a 4 V/s ramp, and multiplies the sensitivity by the kit's σVth for the device's area (σ of R in % for resistors). It was run on the threshold run folders of `signoff sim signoff/eggwake.toml threshold --schematic --samples 0` at tt and at ff. The ramp's lag is common to every run, so it cancels in the differences. At ff three of the +2 mV runs gave no trip on the ramp (xm3p, xmscp and xm3n). For xmscp and xm3p the figure comes from a −2 mV shift run by hand in the script's work folder. xm3n gave no trip with either sign and is counted at its tt figure (0.015 mV). Devices under 0.05 mV at both corners are summed in one row, counting a pair as two devices.
 
 | Device | Model | W/L (µm) | σVth (mV) | Sensitivity at tt (mV/mV) | σ at tt (mV) | σ at ff (mV) |
 |---|---|---|---|---|---|---|
-| xmcp | pfet_01v8 | 2/3 | 2.391 | 0.308 | 0.735 | 0.723 |
-| xm2p | pfet_01v8 | 2/3 | 2.391 | −0.307 | 0.733 | 0.721 |
-| xmskp | nfet_01v8 | 40/20 | 0.119 | −4.160 | 0.494 | 0.512 |
+| xmcp | pfet_01v8 | 2/3 | 2.391 | 0.224 | 0.536 | 0.528 |
+| xm2p | pfet_01v8 | 2/3 | 2.391 | −0.223 | 0.534 | 0.527 |
+| xmskp | nfet_01v8 | 40/20 | 0.119 | −4.250 | 0.504 | 0.520 |
 | xm1p | pfet_01v8_lvt | 24/20 | 0.497 | −1.000 | 0.497 | 0.497 |
 | xm1n | pfet_01v8_lvt | 24/20 | 0.497 | 1.000 | 0.497 | 0.497 |
-| xpzp | pfet_01v8 | 4/16 | 0.732 | −0.533 | 0.390 | 0.397 |
+| xpzp | pfet_01v8 | 4/16 | 0.732 | −0.534 | 0.391 | 0.397 |
 | xmskn | nfet_01v8 | 40/20 | 0.119 | 2.374 | 0.282 | 0.269 |
-| xmscp | nfet_01v8 | 29/20 | 0.139 | 1.892 | 0.264 | 0.229 |
-| xpzn | pfet_01v8 | 4/16 | 0.732 | 0.258 | 0.189 | 0.201 |
-| xpa, xpb (each) | pfet_01v8 | 4/5 | 1.309 | ∓0.124 | 0.163 | 0.166 |
-| xna, xnb (each) | nfet_01v8 | 2/12 | 0.685 | ∓0.165 | 0.113 | 0.101 |
+| xmscp | nfet_01v8 | 29/20 | 0.139 | 1.892 | 0.264 | 0.219 |
+| xpzn | pfet_01v8 | 4/16 | 0.732 | 0.259 | 0.189 | 0.201 |
+| xpa, xpb (each) | pfet_01v8 | 4/5 | 1.309 | ∓0.124 | 0.163 | 0.167 |
+| xna, xnb (each) | nfet_01v8 | 2/12 | 0.685 | ∓0.166 | 0.113 | 0.101 |
 | xmnr | nfet_01v8 | 20/20 | 0.168 | 0.636 | 0.107 | 0.093 |
-| xpiz | pfet_01v8 | 4/16 | 0.732 | 0.140 | 0.102 | 0.098 |
-| xpref | pfet_01v8 | 4/16 | 0.732 | 0.136 | 0.100 | 0.099 |
+| xpiz | pfet_01v8 | 4/16 | 0.732 | 0.140 | 0.102 | 0.099 |
+| xpref | pfet_01v8 | 4/16 | 0.732 | 0.137 | 0.100 | 0.099 |
 | xrzsp | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | −0.658 per % | 0.099 | 0.101 |
-| xrscp | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | 0.584 per % | 0.088 | 0.087 |
-| xrs2p | res_xhigh_po_0p35 | 0.35/2716 | 0.150 % | −0.572 per % | 0.086 | 0.085 |
+| xrscp | res_xhigh_po_0p35 | 0.35/4074 | 0.123 % | 0.632 per % | 0.078 | 0.077 |
+| xrs2p | res_xhigh_po_0p35 | 0.35/4074 | 0.123 % | −0.619 per % | 0.076 | 0.076 |
 | 40 R0 and 10 RZ units | res_xhigh_po_0p35 | 0.35/135.8 | 0.673 % | | 0.059 | 0.059 |
-| every other device | | | | | 0.076 | 0.067 |
-| **total** | | | | | **1.52** | **1.50** |
+| every other device | | | | | 0.076 | 0.081 |
+| **total** | | | | | **1.34** | **1.33** |
 
-The twenty seeded samples of the threshold bench (schematic) read σ = 1.29 mV (positive trip) and 1.54 mV (negative trip) at tt, and 1.24 and 1.51 mV at ff, which agrees with the table. The table's total misses the 1.45 mV aimed for by 0.05 to 0.07 mV. M2 and its copy lead it, because they were shortened to 2/3 µm to meet the recovery row; the attempts to take the area elsewhere are in "Trip spread" above. The twenty samples still trip between 21.1 and 27.5 mV at tt and between 21.7 and 27.9 mV at ff.
+The table's total is 1.34 mV at tt and 1.33 mV at ff, within the 1.45 mV aimed for. With 20 MΩ on M2 and its copy it was 1.52 and 1.50 mV, and M2 and its copy led it at 0.73 mV each. The 30 MΩ taken for the follower's margin divides their threshold mismatch further, which brings each to 0.53 mV. SAMPLES_PLACEHOLDER
 
 ## Corner crossings
 
-`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the specification's ranges allow (crossings/eggwake_crossings.toml, kept out of signoff/ so that CI does not run it), on the schematic. The sampler's two rows fix their own temperatures, so its column gives the spread at 70 C and at 0 C at each crossing's process and supply. No block stopped working at any crossing. The sampler's spread at the slow corner and 0 C misses 1 kΩ, which the project row sampler_ron_spread_cold now holds and the pending list carries.
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the specification's ranges allow (crossings/eggwake_crossings.toml, kept out of signoff/ so that CI does not run it), on the schematic. The sampler's two rows fix their own temperatures, so its column gives the spread at 70 C and at 0 C at each crossing's process and supply. No block stopped working at any crossing. The table is from the final cells (comparison clamps, 30 MΩ shunts, well-switched sampler). The sampler's spread at the slow corner and 0 C, which first missed 1 kΩ here (1241 Ω), is held by the project row sampler_ron_spread_cold. The follower's margin at the crossings, on the extracted detector, is in the entry on the comparison clamps above.
 
 | Crossing | Start-up settle_us, state_ok | Trip (mV) | Hysteresis (mV) | Sampler spread 70 C / 0 C (Ω) | Comparator decision at 1.2 V (ns) |
 |---|---|---|---|---|---|
-| ff, 1.62 V, 70 C | 129.7, 1 | 25.42 | 3.10 | 349 / 460 | 20.3 |
-| ff, 1.62 V, 0 C | 134.7, 1 | 25.21 | 3.04 | 349 / 460 | 18.3 |
-| ss, 1.62 V, 70 C | 209.4, 1 | 24.74 | 2.91 | 779 / 1241 | 27.1 |
-| ss, 1.98 V, 0 C | 160.0, 1 | 24.51 | 2.74 | 261 / 344 | 14.7 |
-| ff, 1.98 V, 0 C | 105.1, 1 | 25.34 | 3.07 | 126 / 167 | 11.1 |
-| ss devices, low R and C, 1.62 V, 0 C | 137.9, 1 | 24.37 | 2.76 | 779 / 1241 | 24.9 |
-| ff devices, high R and C, 1.98 V, 70 C | 163.6, 1 | 25.53 | 3.12 | 126 / 167 | 11.7 |
+| ff, 1.62 V, 70 C | 130.7, 1 | 25.47 | 3.01 | 287 / 376 | 20.3 |
+| ff, 1.62 V, 0 C | 134.0, 1 | 25.29 | 3.03 | 287 / 376 | 18.3 |
+| ss, 1.62 V, 70 C | 209.6, 1 | 24.78 | 2.78 | 535 / 770 | 27.1 |
+| ss, 1.98 V, 0 C | 159.9, 1 | 24.57 | 2.75 | 191 / 259 | 14.7 |
+| ff, 1.98 V, 0 C | 104.9, 1 | 25.34 | 3.01 | 103 / 145 | 11.1 |
+| ss devices, low R and C, 1.62 V, 0 C | 138.1, 1 | 24.45 | 2.74 | 535 / 770 | 24.9 |
+| ff devices, high R and C, 1.98 V, 70 C | 163.4, 1 | 25.56 | 3.04 | 103 / 145 | 11.7 |
 
 ## Bias and detector (first cut)
 
@@ -119,7 +131,18 @@ The twenty seeded samples of the threshold bench (schematic) read σ = 1.29 mV (
 
 **Comparator kick turned differential.** At tt and ff the ±60 mV cases decided bit 1 wrongly on a −0.40 mV residue. The evaluation phase kicks both top plates down by several millivolts, and bottom plates held through unequal driver resistances let up to 1.6 mV of it through as a differential error. The b8 to b5 drivers were made four times wider, and every decision of the ±60 mV cases now agrees with the ideal code.
 
-**Sampler spread at 0 C.** A 4 µm NMOS with a 12 µm PMOS meets the 1 kΩ spread at ss, 70 C (779 Ω) but reaches 1241 Ω at ss, 0 C. A 16 µm PMOS gives 988 Ω there, but its channel charge raised the static error at ±1.1 V and ff from 6.9 to 7.7 LSB, so the 12 µm device was kept.
+**Sampler spread at 0 C.** A 4 µm NMOS with a 12 µm PMOS met the 1 kΩ spread at ss, 70 C (779 Ω) but reached 1241 Ω at ss, 0 C, where the lvt thresholds are highest and the PMOS body effect raises the peak near 0.8 V. Four further attempts were run with `signoff sim` on private copies of the cell (sampler bench at ss, levels at ff, fullscale at tt, one sample each). In these runs the unchanged cell read 5 LSB on the levels bench at ff and 4 LSB on the fullscale deck at tt.
+
+| Attempt | ss, 70 C (Ω) | ss, 0 C (Ω) | fullscale, tt (LSB) | levels, ff (LSB) |
+|---|---|---|---|---|
+| 16 µm PMOS (earlier record) | | 988 | | 7.7 against 6.9 |
+| NMOS at L = 0.15 µm | 1031 | 1612 | 4 | 5 |
+| NMOS 3 µm, PMOS 16 µm | 831 | 1172 | 4 | 6 |
+| PMOS 18 µm with half-size dummies | 568 | 917 | 6 | 8 |
+| PMOS well switched to the input, lvt well switch | 535 | 770 | 4 | 5 |
+| PMOS well switched to the input, standard well switches | 535 | 770 | 4 | 6 |
+
+At L = 0.15 µm the lvt NMOS has a higher threshold, so the peak near 0.8 V rose while Ron at 0 V fell. The balanced pair equalised Ron at 0 and 1.2 V but left the peak at 1668 Ω. The dummies conduct during the hold and add 20 to 45 fF to each top plate, a gain error larger than the injection they cancel. The PMOS now sits in its own n-well, tied to the input while the sampler tracks and to vdd while it holds, so its body effect is gone near 0.8 V. The well's pull-up closes one inverter delay after the switch opens. The lvt well switch leaked about 200 nA from vdd into each input while holding at ff, 70 C, into the same inputs that the detector reads, so both well switches are standard 0.42/0.15 µm devices. The switched well's capacitance to the substrate is not in the schematic. Adding 20 or 50 fF to it moved the injection by less than 0.1 LSB in a private deck. At the start of tracking the well's charge, about 60 fC for an estimated 50 fF of well, flows into the input through the well switch. With this cell the operating point of seeded sample 4 of the full-scale deck ran a res_xhigh_po unit of the detector to 6.6e191 V in gmin stepping, an ngspice error, although the run went on to read 4 LSB. The deck now sets a 1e15 Ω shunt on every node, as the detector's own benches do, and its five samples read 4 to 5 LSB. The figures of the final cell are in the README.
 
 **Signal-dependent charge injection.** At ±1.1 V the sampled differential is larger than the input by 2.2 LSB at tt and 3.2 LSB at ff, because the PMOS channel charge lands on the high top plate and the NMOS charge on the low one. The static budget allows 0.5 LSB. This is still open.
 
