@@ -24,7 +24,7 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by `signoff sim signoff/eggwake.toml BENCH` runs of each bench at its rows' corners and samples on 2026-12-25, on the sources of this commit, and each is the figure that run printed for its row and corner. The comparator's offset row is from the last `make test` before this commit, because the comparator did not change.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by `signoff sim signoff/eggwake.toml BENCH` runs of each bench at its rows' corners and samples on 2026-12-25, on the sources of this commit, and each is the figure that run printed for its row and corner. The comparator's offset row is from the `make test` run under .ci/run on a clean clone of the same sources (2026-12-25), which printed the same figures for every other row as well.
 
 ![Detector layout](doc/detector_layout.png)
 
@@ -66,7 +66,7 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
 
-The last timed `make test` under .ci/run on a clean clone took 30 minutes (1806 s) on eight cores, before the threshold bench started each run from a supply ramp. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 3 minutes a run over its 43 runs, because each run now starts from a supply ramp, the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
+The last timed `make test` under .ci/run on a clean clone took 60 minutes (3620 s) on eight cores: 2613 s for the specification's rows, 753 s for the planted faults and the rest for the detector's own sign-off and the builds. That is twice the 30 minutes aimed for, because each of the threshold bench's 43 runs now starts from a supply ramp and takes about 3 minutes instead of 1 to 1.5 (see doc/design_notes.md), and the planted well fault is judged on the 20 seeded samples at ff. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 3 minutes a run over its 43 runs, because each run now starts from a supply ramp, the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
 
 ## Open points
 

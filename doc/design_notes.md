@@ -79,7 +79,7 @@ The table gives each device's share of the trip's σ on the schematic of the cur
 | every other device | | | | | 0.076 | 0.081 |
 | **total** | | | | | **1.34** | **1.33** |
 
-The table's total is 1.34 mV at tt and 1.33 mV at ff, within the 1.45 mV aimed for. With 20 MΩ on M2 and its copy it was 1.52 and 1.50 mV, and M2 and its copy led it at 0.73 mV each. The 30 MΩ taken for the follower's margin divides their threshold mismatch further, which brings each to 0.53 mV. SAMPLES_PLACEHOLDER
+The table's total is 1.34 mV at tt and 1.33 mV at ff, within the 1.45 mV aimed for. With 20 MΩ on M2 and its copy it was 1.52 and 1.50 mV, and M2 and its copy led it at 0.73 mV each. The 30 MΩ taken for the follower's margin divides their threshold mismatch further, which brings each to 0.53 mV. The measured spread of the 20 seeded samples on the extracted detector (the threshold runs of `make test` under .ci/run, 2026-12-25) is σ = 1.16 mV for the high trip and 1.49 mV for the low trip at tt, and 1.14 and 1.43 mV at ff. The table covers the positive half only, on the schematic; the negative half's table was not run. A σ taken from 20 samples has a standard error of about 16 %, so the low trip's 1.49 mV at tt lies within one standard error of the table's 1.34 mV; the difference between the two halves was not traced to a device.
 
 ## Corner crossings
 
