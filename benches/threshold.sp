@@ -4,7 +4,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option scale=1e-6 noinit method=gear reltol=1e-5 abstol=1e-15
 
-* With reltol = 1e-4, three of the twenty ff samples hung in a hold probe just
+* With reltol = 1e-4, three of the twenty ff samples hung on a held level just
 * past the trip. As the first inverter's output crossed the hysteresis switch's
 * threshold, one 10 ns step accepted a false solution with iz at -0.3 V, and the
 * run crawled on from there. A tenfold tighter reltol keeps the step on the
@@ -16,12 +16,15 @@
 * a 1e15 ohm shunt on every node keeps the string nodes from running away.
 .option noopiter klu rshunt=1e15
 
-* A ramp at 4 V/s brackets each trip and release, and a bisection of held
-* levels then finds the static figure. A level held for 8 ms trips the flag once
-* it is more than about 0.05 mV past the static trip (0.35 mV ms over the hold
-* at tt), so six halvings of the 2.5 mV bracket put each figure within 0.1 mV
-* of its static value.
-.param fast=1 vpre=0 vlev=0 hold=8m
+* A ramp at 4 V/s brackets each trip and release. A staircase of held levels,
+* run once from a second supply ramp, then finds the static figure: 24 steps of
+* 25 uV, each held for 8 ms, which cover 0.5 to 1.1 mV of ramp lag (the lag was
+* 0.76 to 0.84 mV for trips and 0.45 to 0.53 mV for releases over the corners
+* and 40 mismatch samples). A level held for 8 ms trips the flag once it is more
+* than about 0.05 mV past the static trip (0.35 mV ms at tt), so the step in
+* which the flag switches is within 0.1 mV of the static figure. A figure that
+* falls on a staircase's first step or past its last fails the run.
+.param fast=1 hold=8m nst=24 dst=25u tarm=500u tgap=1m
 .param vlo=0.017 vhi=0.034 rate=4
 .param tr={(vhi-vlo)/rate}
 
@@ -31,18 +34,20 @@
 * input, which none of the supply-ramp runs reached.
 .param tpre=1500u tramp=10u
 .param tmin={tramp*1.62/vdd}
-.csparam tr={tr} vlo={vlo} vhi={vhi} hold={hold} u0v={u0} half={vdd/2} tpre={tpre}
+.csparam tr={tr} vlo={vlo} vhi={vhi} hold={hold} nst={nst} dst={dst} tarm={tarm} tgap={tgap}
+.csparam u0v={u0} half={vdd/2} tpre={tpre}
 
 * supplies, u0 through 10 kOhm
 vsupd vddd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vu0 u0s 0 dc {u0} pwl(0 0 {tmin} {u0})
 ru0 u0s u0 10k
 
-* differential input: the bracketing ramps plus a held probe level
+* differential input: the bracketing ramps, and in the second run the staircases
+* (written into vprobe by the control section)
 vfast vf 0 pwl(
 + 0 0  {tpre+20u} 0  {tpre+21u} {fast*vlo}  {tpre+21u+tr} {fast*vhi}  {tpre+21u+2*tr} {fast*vlo}  {tpre+22u+2*tr} 0
 + {tpre+40u+2*tr} 0  {tpre+41u+2*tr} {-fast*vlo}  {tpre+41u+3*tr} {-fast*vhi}  {tpre+41u+4*tr} {-fast*vlo}  {tpre+42u+4*tr} 0)
-vprobe vd vf pwl(0 0  {tpre+20u} 0  {tpre+21u} {vpre}  {tpre+120u} {vpre}  {tpre+121u} {vlev}  {tpre+121u+hold} {vlev})
+vprobe vd vf pwl(0 0 1 0)
 vcm cm 0 dc 0.6 pwl(0 0 {tmin} 0.6)
 esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
@@ -120,71 +125,118 @@ let e2 = edges[2] * 1e3
 let e3 = edges[3] * 1e3
 echo "ramp at 4 V/s: trip $&e0 / $&e2 mV, release $&e1 / $&e3 mV"
 
-* bisections: k = 0 trip high, 1 release high, 2 trip low, 3 release low
-alterparam fast = 0
-let figure = vector(4)
+* staircases: k = 0 trip high, 1 release high, 2 trip low, 3 release low
+* Each trip staircase climbs from 1.1 mV below its ramp edge, and each release
+* staircase first sets its flag at 40 mV and then descends from 0.8 mV above
+* its ramp edge. The input returns to zero for tgap between staircases.
+let npts = 2 + 4 * (4 * nst + 8)
+let pts = vector(npts) * 0
+let starts = vector(4)
+let t = tpre + 20e-6
+let p = 2
 let k = 0
 while k < 4
   let sign = 1
-  let flag = 0
   if k > 1
     let sign = -1
-    let flag = 1
   end
   let release = k - 2 * floor(k / 2)
-  if release = 0
-    let upper = edges[k]
-    let lower = edges[k] - 2.5e-3
-  else
-    let upper = edges[k] + 2.5e-3
-    let lower = edges[k]
+  let arm = 0
+  if release = 1
+    let arm = sign * 0.04
   end
-  let step = 0
-  while step < 6
-    let mid = (upper + lower) / 2
-    let level = sign * mid
-    let pre = level
+  let pts[p] = t + 1e-6
+  let pts[p + 1] = arm
+  let pts[p + 2] = t + tarm
+  let pts[p + 3] = arm
+  let p = p + 4
+  let t = t + tarm
+  let starts[k] = t
+  let js = 0
+  while js < nst
+    let level = sign * (edges[k] - 1.1e-3 + js * dst)
     if release = 1
-      let pre = sign * 0.04
+      let level = sign * (edges[k] + 0.8e-3 - js * dst)
     end
-    alterparam vlev = $&level
-    alterparam vpre = $&pre
-    reset
-    let tprobe = tran1.tpre + 8.2e-3
-    tran 2u $&tprobe 0 20u uic
-    set probe = $curplot
-    let m = length(time)
-    let fl = v(hi)
-    if tran1.flag = 1
-      let fl = v(lo)
-    end
-    let cases = time ge tran1.tpre
-    let up = fl[m-1] gt tran1.half
-    let armed = vecmax(fl * cases) gt tran1.half
-    let s0p = v(xdet.s0)
-    let ok = vecmin(s0p + 1 - cases) gt 0.95 * tran1.u0v & vecmax(s0p * cases) lt 1.05 * tran1.u0v
-    set up = "$&up"
-    set armed = "$&armed"
-    set ok = "$&ok"
-    setplot tran1
-    destroy $probe
-    let up = $up
-    if $ok = 0
-      echo "check: the bias left its working point in a probe"
-      quit
-    end
-    if release = 1 & $armed = 0
-      echo "check: the flag did not rise before a release probe"
-      quit
-    end
-    if up
-      let upper = mid
-    else
-      let lower = mid
-    end
-    let step = step + 1
+    let pts[p] = t + 1e-6
+    let pts[p + 1] = level
+    let pts[p + 2] = t + hold
+    let pts[p + 3] = level
+    let p = p + 4
+    let t = t + hold
+    let js = js + 1
   end
-  let figure[k] = (upper + lower) / 2
+  let pts[p] = t + 1e-6
+  let pts[p + 1] = 0
+  let pts[p + 2] = t + tgap
+  let pts[p + 3] = 0
+  let p = p + 4
+  let t = t + tgap
+  let k = k + 1
+end
+let tstair = t
+alterparam fast = 0
+reset
+alter @vprobe[pwl] = pts
+tran 2u $&tstair 0 20u uic
+let st = tran1.starts
+let ed = tran1.edges
+let hd = tran1.hold
+let ns = tran1.nst
+let ds = tran1.dst
+let hf = tran1.half
+let tp = tran1.tpre
+let uv = tran1.u0v
+let m = length(time)
+let s0p = v(xdet.s0)
+let cases = time ge tp
+let ok = vecmin(s0p + 1 - cases) gt 0.95 * uv & vecmax(s0p * cases) lt 1.05 * uv
+let quiet = cases * (time lt tp + 20e-6)
+let calm = vecmax((v(hi) + v(lo)) * quiet) lt hf
+if ok = 0 | calm = 0
+  echo "check: the detector left its working state in the staircase run"
+  quit
+end
+let figure = vector(4)
+let tw = time[1,m-1]
+let k = 0
+while k < 4
+  let fl = v(hi)
+  if k > 1
+    let fl = v(lo)
+  end
+  let release = k - 2 * floor(k / 2)
+  let up = fl gt hf
+  let change = (up[1,m-1] - up[0,m-2]) gt 0.5
+  if release = 1
+    let change = (up[0,m-2] - up[1,m-1]) gt 0.5
+  end
+  let t0 = st[k]
+  let t1 = t0 + ns * hd
+  let hit = change * (tw gt t0) * (tw lt t1)
+  let first = vecmin(tw + 1e3 * (1 - hit))
+  let armed = 1
+  if release = 1
+    let armed = vecmax(up * (time gt t0 - 0.1e-3) * (time lt t0)) gt 0.5
+  end
+  if armed = 0
+    echo "check: the flag did not rise before a release staircase"
+    quit
+  end
+  let missed = first gt t1 - 1e-9
+  if missed = 1
+    echo "check: the flag did not switch within staircase $&k"
+    quit
+  end
+  let js = floor((first - t0) / hd)
+  if js < 1
+    echo "check: the flag switched on the first step of staircase $&k"
+    quit
+  end
+  let figure[k] = ed[k] - 1.1e-3 + js * ds
+  if release = 1
+    let figure[k] = ed[k] + 0.8e-3 - js * ds
+  end
   let k = k + 1
 end
 

@@ -66,7 +66,7 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
 
-The last timed `make test` under .ci/run on a clean clone took 60 minutes (3620 s) on eight cores: 2613 s for the specification's rows, 753 s for the planted faults and the rest for the detector's own sign-off and the builds. That is twice the 30 minutes aimed for, because each of the threshold bench's 43 runs now starts from a supply ramp and takes about 3 minutes instead of 1 to 1.5 (see doc/design_notes.md), and the planted well fault is judged on the 20 seeded samples at ff. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 3 minutes a run over its 43 runs, because each run now starts from a supply ramp, the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
+The last timed `make test` under .ci/run on a clean clone took 60 minutes (3620 s) on eight cores: 2613 s for the specification's rows, 753 s for the planted faults and the rest for the detector's own sign-off and the builds. That is twice the 30 minutes aimed for, because each of the threshold bench's 43 runs now starts from a supply ramp and takes about 3 minutes instead of 1 to 1.5 (see doc/design_notes.md), and the planted well fault is judged on the 20 seeded samples at ff. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
 
 ## Open points
 

@@ -14,7 +14,7 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 
 **Trip found by DC sweeps.** A DC sweep of the input, which follows the branch of the previous point, was tried as a quasi-static trip measurement. Every point of the detector failed plain Newton iteration and fell back to gmin stepping, which lost the branch, so the flag state read at random across the sweep, and 200 points took 5.6 minutes. The threshold bench instead brackets each trip and release on a 4 V/s ramp and bisects held levels.
 
-**Hold time of the trip bisection.** A level held for 3 ms read the static trip 24.375 mV at tt, and one held for 9 ms read 24.297 mV, which fits a trip that needs about 0.35 mV·ms of overdrive integral. The bench holds each level for 8 ms and halves the 2.5 mV bracket six times, so each figure is within about 0.07 mV of its static value at tt.
+**Hold time of the trip bisection.** A level held for 3 ms read the static trip 24.375 mV at tt, and one held for 9 ms read 24.297 mV, which fits a trip that needs about 0.35 mV·ms of overdrive integral. The bench then held each level for 8 ms and halved the 2.5 mV bracket six times, so each figure was within about 0.07 mV of its static value at tt. It now climbs a staircase instead (see the entry on the threshold bench's run time).
 
 **ngspice vectors lost between analyses.** Vectors made with `let` belong to the plot of the analysis that was current, so after a second `op` or `tran` they could no longer be read, and the first versions of the start-up and threshold benches stopped on "no such variable". Values that must survive an analysis are carried in `set` variables, and `let` comparisons use `lt` and `gt`, because `<` and `>` are read as redirections.
 
@@ -43,6 +43,8 @@ Each entry is a failure met while the transistor cuts were designed, with its ca
 **Step response against the margin.** A 1 mV step on the series source of each Z break, with the loops closed, gives the return side's −T/(1+T). The common-mode step (both breaks) overshoots by 5.0 % at tt, 3.8 % at ss and 8.5 % at ff, and the single-half and differential steps by 0.7 % to 3.3 %. A two-pole loop reads these as 65°, 66° and 60° for the common mode, against the bench's 59.8°, 67.2° and 48.1° for the coupled halves. The order of the corners agrees, but the step also carries a direct feedthrough of about 69 % through the gate capacitance of M2 and its copy, so at ff the two-pole reading is optimistic and the bench's figure is the one held. The runs were private copies of the stability bench's run folders (extracted detector), with the step in place of the AC sources.
 
 **Threshold bench hung in three ff samples.** With the clamps and the 30 MΩ shunts, three of the twenty ff samples (3, 10 and 19) did not finish within 30 minutes. Sample 19 was traced in a private copy of its run folder. Its sixth hold probe of the positive trip sat 0.02 mV past the static trip, so cp crept to 1.26 V and the first inverter's output fell at about 0.65 V/ms. When that output crossed about 0.46 V, 2.86 ms into the probe, one 10 ns step accepted a false solution with iz at −0.3 V and vp above vdd, and the run crawled on from there. With reltol = 1e-5 (or a 1 µs step ceiling, or without KLU) the same probe stays on the physical branch, and samples 3 and 19 then finish in under two minutes. Sample 2 at tt, which had stopped on "a flag did not switch on the bracketing ramps", also runs through with reltol = 1e-5 (trips of 26.30 and 23.92 mV). With reltol = 1e-5 for the whole bench, however, sample 7 at tt and sample 12 at ff stopped on "timestep too small" at the first time point after the operating point, and neither a 1e-14 abstol nor 50 iterations a time point cleared them. Sample 10 at ff had never reached the ramps: its operating point converged with hi high and the Z nodes at 0.62 and 1.31 V, and the same sample's operating point moved to the working state when the clamps were removed or the shunts set back to 20 MΩ, so the operating point of these samples follows the numerics, not the circuit. Every run of the threshold bench now starts from zero (uic) on a 10 µs supply ramp, as the start-up bench does, and its cases begin after 1.5 ms, with reltol = 1e-5. All 43 runs then finish, with the same trips at the three corners to 0.001 mV, and a run takes about 3 minutes instead of 1 to 1.5.
+
+**Threshold bench's run time.** With every run started from a supply ramp, `make test` under .ci/run on a clean clone took 3620 s, 2613 s of it for the specification's rows, twice the 30 minutes aimed for. In a private copy of the tt run folder, the 1.5 ms start-up took 8.4 s of analysis time and one 8 ms hold probe after it 0.7 s, and each of the 24 probes of the bisection repeated the start-up. The bench now finds each static figure on a staircase in one second run after the bracketing ramps: each trip staircase climbs 24 steps of 25 µV, held for 8 ms each, from 1.1 mV below its ramp edge, and each release staircase first sets its flag at 40 mV and then descends from 0.8 mV above its edge. The figure is the level of the step in which the flag switches, and a flag that switches on a staircase's first step or not at all fails the run. Over the three corners and the 40 mismatch samples of the bisection runs, the ramp lag was 0.76 to 0.84 mV for trips and 0.45 to 0.53 mV for releases, and in the staircase runs every figure fell on step 7 to 17 of 0 to 23. At tt a staircase of 16 ms steps read the same four figures as one of 8 ms steps. Against the bisection, at tt, ff and their 40 samples, the staircase reads trips 0.013 mV lower to 0.040 mV higher and hysteresis 0.003 to 0.086 mV wider, because its releases come after a slow approach rather than a jump from 40 mV that had armed the flag for 100 µs. A run takes 117 s alone at tt, and 21 runs on eight cores took 6 to 7 minutes (`signoff sim signoff/eggwake.toml threshold --corner tt` and `--corner ff`, extracted detector). The first version of the staircase's edge search took the smallest of time plus 1 s over the points without an edge, which fails once a run lasts longer than 1 s. The 16 ms staircase run does, and it stopped on the bench's own first-step check; the offset is now 1000 s.
 
 **First inverter's threshold (open).** The trace above also showed that the first flag inverter switches far higher than it was sized for. Its 4/1 µm starving sink, gated by iz, carries 5.9 nA at tt, 4.6 nA at ss and 7.8 nA at ff, 70 C, while its stack of two 0.42/20 µm PMOS devices, gated by vp, carries 10.5, 13.7 and 8.5 nA. The pull-down can only win once cp has nearly cut off the inverter's PMOS, so a DC sweep of a replica inverter on the detector's own bias lines switches at 1.05 V at tt, 0.82 V at ss and 1.24 V at ff, not near 0.37 V. A 16/1 µm sink would bring it to 0.38, 0.47 and 0.29 V, but at ff that is within about 0.05 V of the level at which the comparison clamp holds cp while the flag is low. The detector meets its rows with the high threshold, because cp swings to near vdd once the copy wins. The cost is a slow decision at the smallest overdrive, where the hysteresis switch (gated by the first inverter's output) only starts to regenerate after that output has slewed down by more than a volt. No change was made. The replica runs are private decks on the operating point of the threshold bench at each corner (schematic bias).
 
