@@ -24,17 +24,17 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by `signoff sim signoff/eggwake.toml BENCH` runs of each bench at its rows' corners and samples on 2026-12-25, on the sources of this commit, and each is the figure that run printed for its row and corner. The comparator's offset row is from the `make test` run under .ci/run on a clean clone of the same sources (2026-12-25), which printed the same figures for every other row as well.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit 9604d89 (2026-12-25), whose sources are those of this commit, and each is the figure that run printed for its row and corner.
 
 ![Detector layout](doc/detector_layout.png)
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| wake_threshold_high | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
-| wake_threshold_low | 19 to 31 mV | 25.03 | 24.50 | 25.53 | met |
+| wake_threshold_high | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
+| wake_threshold_low | 19 to 31 mV | 25.05 | 24.50 | 25.55 | met |
 | wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.13 to 27.36 | | | met |
-| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 20.93 to 26.35 | | | met |
-| hysteresis (stretch) | 2 to 4 mV | 2.97 | 2.76 | 3.15 | met |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 20.95 to 26.39 | | | met |
+| hysteresis (stretch) | 2 to 4 mV | 3.03 | 2.78 | 3.21 | met |
 | main_function_typical | 1 | 1 | | | met |
 | main_function | 1 | 1 | 1 | 1 | met |
 | sleep_current | at most 250 nA, tt | 98.7 (logic 40.9) | | | met |
@@ -57,16 +57,16 @@ The project's configurations add rows of their own.
 | detector_recovery | at most 25 µs | 17.1 | 21.5 | 13.7 | met |
 | detector_spurious_flags | 0 | 0 | 0 | 0 | met |
 | detector_extra_edges | 0 | 0 | 0 | 0 | met |
-| wake_threshold_high_mismatch_ff, wake_threshold_low_mismatch_ff | 19 to 31 mV, 20 samples at ff | | | 22.75 to 27.81, 21.58 to 26.94 | met |
+| wake_threshold_high_mismatch_ff, wake_threshold_low_mismatch_ff | 19 to 31 mV, 20 samples at ff | | | 22.76 to 27.82, 21.61 to 26.92 | met |
 | bias_startup_mismatch | at most 1000 µs, 20 samples at tt | 154 to 162 | | | met |
 | detector_startup_state | 1 | 1 | 1 | 1 | met |
 | fullscale_accuracy | at most 8 LSB, 5 samples at tt | 4 to 5 | | | met |
 | comparator_offset | 3σ at most 5.2 mV, 20 samples at tt | 4.03 | | | met |
 | sampler_ron_spread | at most 1 kΩ, ss 70 C | | 535 | | met |
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
-| detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.55 | met |
+| detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
 
-The last timed `make test` under .ci/run on a clean clone took 60 minutes (3620 s) on eight cores: 2613 s for the specification's rows, 753 s for the planted faults and the rest for the detector's own sign-off and the builds. That is twice the 30 minutes aimed for, because each of the threshold bench's 43 runs now starts from a supply ramp and takes about 3 minutes instead of 1 to 1.5 (see doc/design_notes.md), and the planted well fault is judged on the 20 seeded samples at ff. The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
+The last timed `make test` under .ci/run on a clean clone took 38 minutes (2291 s) on eight cores: 1821 s for the specification's rows, 342 s for the planted faults and the rest for the detector's own sign-off and the builds. That is above the 30 minutes aimed for. The run before it took 60 minutes (3620 s), while the threshold bench still bisected held levels and restarted the detector from its supply ramp for every probe (see doc/design_notes.md). The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
 
 ## Open points
 

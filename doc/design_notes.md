@@ -85,7 +85,7 @@ The table's total is 1.34 mV at tt and 1.33 mV at ff, within the 1.45 mV aimed f
 
 ## Corner crossings
 
-`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the specification's ranges allow (crossings/eggwake_crossings.toml, kept out of signoff/ so that CI does not run it), on the schematic. The sampler's two rows fix their own temperatures, so its column gives the spread at 70 C and at 0 C at each crossing's process and supply. No block stopped working at any crossing. The table is from the final cells (comparison clamps, 30 MΩ shunts, well-switched sampler). The sampler's spread at the slow corner and 0 C, which first missed 1 kΩ here (1241 Ω), is held by the project row sampler_ron_spread_cold. The follower's margin at the crossings, on the extracted detector, is in the entry on the comparison clamps above.
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the specification's ranges allow (crossings/eggwake_crossings.toml, kept out of signoff/ so that CI does not run it), on the schematic. The sampler's two rows fix their own temperatures, so its column gives the spread at 70 C and at 0 C at each crossing's process and supply. No block stopped working at any crossing. The table is from the final cells (comparison clamps, 30 MΩ shunts, well-switched sampler), with the threshold bench's earlier bisection of held levels; its staircase reads trips within 0.04 mV and hysteresis up to 0.09 mV wider (see the entry on the threshold bench's run time), and the crossings were not rerun with it. The sampler's spread at the slow corner and 0 C, which first missed 1 kΩ here (1241 Ω), is held by the project row sampler_ron_spread_cold. The follower's margin at the crossings, on the extracted detector, is in the entry on the comparison clamps above.
 
 | Crossing | Start-up settle_us, state_ok | Trip (mV) | Hysteresis (mV) | Sampler spread 70 C / 0 C (Ω) | Comparator decision at 1.2 V (ns) |
 |---|---|---|---|---|---|
