@@ -132,6 +132,8 @@ echo "ramp at 4 V/s: trip $&e0 / $&e2 mV, release $&e1 / $&e3 mV"
 let npts = 2 + 4 * (4 * nst + 8)
 let pts = vector(npts) * 0
 let starts = vector(4)
+let first_level = vector(4)
+let stride = vector(4)
 let t = tpre + 20e-6
 let p = 2
 let k = 0
@@ -142,8 +144,12 @@ while k < 4
   end
   let release = k - 2 * floor(k / 2)
   let arm = 0
+  let first_level[k] = edges[k] - 1.1e-3
+  let stride[k] = dst
   if release = 1
     let arm = sign * 0.04
+    let first_level[k] = edges[k] + 0.8e-3
+    let stride[k] = -dst
   end
   let pts[p] = t + 1e-6
   let pts[p + 1] = arm
@@ -154,10 +160,7 @@ while k < 4
   let starts[k] = t
   let js = 0
   while js < nst
-    let level = sign * (edges[k] - 1.1e-3 + js * dst)
-    if release = 1
-      let level = sign * (edges[k] + 0.8e-3 - js * dst)
-    end
+    let level = sign * (first_level[k] + js * stride[k])
     let pts[p] = t + 1e-6
     let pts[p + 1] = level
     let pts[p + 2] = t + hold
@@ -180,10 +183,10 @@ reset
 alter @vprobe[pwl] = pts
 tran 2u $&tstair 0 20u uic
 let st = tran1.starts
-let ed = tran1.edges
+let fv = tran1.first_level
+let sv = tran1.stride
 let hd = tran1.hold
 let ns = tran1.nst
-let ds = tran1.dst
 let hf = tran1.half
 let tp = tran1.tpre
 let uv = tran1.u0v
@@ -233,10 +236,7 @@ while k < 4
     echo "check: the flag switched on the first step of staircase $&k"
     quit
   end
-  let figure[k] = ed[k] - 1.1e-3 + js * ds
-  if release = 1
-    let figure[k] = ed[k] + 0.8e-3 - js * ds
-  end
+  let figure[k] = fv[k] + js * sv[k]
   let k = k + 1
 end
 
