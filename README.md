@@ -24,7 +24,7 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit 9604d89 (2026-12-25), whose sources are those of this commit, and each is the figure that run printed for its row and corner.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit d2ed188 (2026-12-25), whose sources are those of this commit, and each is the figure that run printed for its row and corner.
 
 ![Detector layout](doc/detector_layout.png)
 
@@ -66,7 +66,7 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
 
-The last timed `make test` under .ci/run on a clean clone took 38 minutes (2291 s) on eight cores: 1821 s for the specification's rows, 342 s for the planted faults and the rest for the detector's own sign-off and the builds. That is above the 30 minutes aimed for. The run before it took 60 minutes (3620 s), while the threshold bench still bisected held levels and restarted the detector from its supply ramp for every probe (see doc/design_notes.md). The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
+The last timed `make test` under .ci/run on a clean clone took 39 minutes (2362 s) on eight cores: 1870 s for the specification's rows, 360 s for the planted faults and the rest for the detector's own sign-off and the builds. That is above the 30 minutes aimed for. An earlier run took 60 minutes (3620 s), while the threshold bench still bisected held levels and restarted the detector from its supply ramp for every probe (see doc/design_notes.md). The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
 
 ## Open points
 
