@@ -1,10 +1,5 @@
 * eggwake_sar full-scale accuracy bench
-.include ../cells/detector.spice
-.include ../cells/sampler.spice
-.include ../cells/cdac.spice
-.include ../cells/drivers.spice
-.include ../cells/comparator.spice
-.include ../cells/eggwake_analog.spice
+.include macro.spice
 .include sar_ctrl_rtl.spice
 
 * With the well-switched sampler, the operating point of seeded sample 4 ran a
@@ -13,36 +8,17 @@
 * in the detector's own benches.
 .option rshunt=1e15
 
-* supplies and references
-Vvdd vdd 0 {vdd}
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 50
-Vu0 u0_src 0 {u0}
-Ru0 u0_src u0 10k
-
-* clock, reset and quiet count (2 conversions)
+* clock
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 100
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
-Rrst rst_src rst_n 100
-Vqe0 quiet_exp0 0 {vdd}
-Vqe1 quiet_exp1 0 0
-Vqe2 quiet_exp2 0 0
-Vqe3 quiet_exp3 0 0
 
 * modelled sensor: the two full-scale levels of 50 us each, from 10 us
 .param vcm=0.6
 .param l1=1.1 l2=-1.1
 Vsp sp 0 pwl(0 {vcm} 10u {vcm} 11u {vcm+l1/2} 60u {vcm+l1/2} 61u {vcm+l2/2})
 Vsn sn 0 pwl(0 {vcm} 10u {vcm} 11u {vcm-l1/2} 60u {vcm-l1/2} 61u {vcm-l2/2})
-Rsp sp vinp 10k
-Rsn sn vinn 10k
 
-* macro
-Xanalog vdd 0 vref u0 vinp vinn sample cmp_clk
-+ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ hi lo outp outn eggwake_analog
+* controller
 Xctrl vdd 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_exp3
 + sample cmp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8

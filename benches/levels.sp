@@ -1,28 +1,10 @@
 * eggwake_sar static accuracy bench
-.include ../cells/detector.spice
-.include ../cells/sampler.spice
-.include ../cells/cdac.spice
-.include ../cells/drivers.spice
-.include ../cells/comparator.spice
-.include ../cells/eggwake_analog.spice
+.include macro.spice
 .include sar_ctrl_rtl.spice
 
-* supplies and references
-Vvdd vdd 0 {vdd}
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 50
-Vu0 u0_src 0 {u0}
-Ru0 u0_src u0 10k
-
-* clock, reset and quiet count (2 conversions)
+* clock
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 100
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
-Rrst rst_src rst_n 100
-Vqe0 quiet_exp0 0 {vdd}
-Vqe1 quiet_exp1 0 0
-Vqe2 quiet_exp2 0 0
-Vqe3 quiet_exp3 0 0
 
 * modelled sensor: eight levels of 50 us each, from 10 us, 1 us edges
 .param vcm=0.6
@@ -35,14 +17,8 @@ Vsn sn 0 pwl(0 {vcm} 10u {vcm} 11u {vcm-l1/2} 60u {vcm-l1/2} 61u {vcm-l2/2}
 + 110u {vcm-l2/2} 111u {vcm-l3/2} 160u {vcm-l3/2} 161u {vcm-l4/2}
 + 210u {vcm-l4/2} 211u {vcm-l5/2} 260u {vcm-l5/2} 261u {vcm-l6/2}
 + 310u {vcm-l6/2} 311u {vcm-l7/2} 360u {vcm-l7/2} 361u {vcm-l8/2})
-Rsp sp vinp 10k
-Rsn sn vinn 10k
 
-* macro
-Xanalog vdd 0 vref u0 vinp vinn sample cmp_clk
-+ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ hi lo outp outn eggwake_analog
+* controller
 Xctrl vdd 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_exp3
 + sample cmp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8

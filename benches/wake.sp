@@ -1,28 +1,10 @@
 * eggwake_sar wake bench
-.include ../cells/detector.spice
-.include ../cells/sampler.spice
-.include ../cells/cdac.spice
-.include ../cells/drivers.spice
-.include ../cells/comparator.spice
-.include ../cells/eggwake_analog.spice
+.include macro.spice
 .include sar_ctrl_rtl.spice
 
-* supplies and references
-Vvdd vdd 0 {vdd}
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 50
-Vu0 u0_src 0 {u0}
-Ru0 u0_src u0 10k
-
-* clock, reset and quiet count (2 conversions)
+* clock
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 100
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
-Rrst rst_src rst_n 100
-Vqe0 quiet_exp0 0 {vdd}
-Vqe1 quiet_exp1 0 0
-Vqe2 quiet_exp2 0 0
-Vqe3 quiet_exp3 0 0
 
 * modelled sensor: 0, +60 mV held 200 us, 0, -60 mV held 200 us, 0
 .param vcm=0.6
@@ -30,14 +12,8 @@ Vsp sp 0 pwl(0 {vcm} 60u {vcm} 61u {vcm+0.03} 260u {vcm+0.03} 261u {vcm}
 + 400u {vcm} 401u {vcm-0.03} 600u {vcm-0.03} 601u {vcm})
 Vsn sn 0 pwl(0 {vcm} 60u {vcm} 61u {vcm-0.03} 260u {vcm-0.03} 261u {vcm}
 + 400u {vcm} 401u {vcm+0.03} 600u {vcm+0.03} 601u {vcm})
-Rsp sp vinp 10k
-Rsn sn vinn 10k
 
-* macro
-Xanalog vdd 0 vref u0 vinp vinn sample cmp_clk
-+ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ hi lo outp outn eggwake_analog
+* controller
 Xctrl vdd 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_exp3
 + sample cmp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
@@ -55,8 +31,10 @@ Bcode code 0 V = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
 + + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9)) / {vdd}
 
 .control
-save v(awake) v(valid) v(unknown) v(code) v(hi) v(lo) v(sample) v(vdd)
+save v(awake) v(valid) v(unknown) v(code) v(hi) v(lo) v(sample) v(vdd) v(sp) v(sn)
 tran 10n 720u
+let vd = v(sp) - v(sn)
+wrdata sequence.txt vd v(hi) v(lo) v(awake) v(sample) v(valid) v(code)
 
 let half = v(vdd)[0] / 2
 let ok = 1
