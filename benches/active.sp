@@ -1,19 +1,9 @@
 * eggwake_sar active current bench
-.include ../cells/detector.spice
-.include ../cells/sampler.spice
-.include ../cells/cdac.spice
-.include ../cells/drivers.spice
-.include ../cells/comparator.spice
-.include ../cells/eggwake_analog.spice
-.include ../build/sar_ctrl_gates.spice
+.include macro.spice
+.include ../build/sar_ctrl_routed.spice
 
-* supplies and references; the logic has a supply source of its own
-Vvdd vdd 0 {vdd}
+* logic supply, apart so that the logic's current reads alone
 Vvdd_logic vdd_logic 0 {vdd}
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 50
-Vu0 u0_src 0 {u0}
-Ru0 u0_src u0 10k
 
 * clock, 1 MHz with 5 ns edges
 * The edges are written out point by point, so that every clock edge is a run of
@@ -27,32 +17,17 @@ Vclk clk_src 0 pwl(0n 0 500n 0 500.5n {0.1*vdd} 501n {0.2*vdd} 501.5n {0.3*vdd} 
 + 1000n 0) r=0
 Rclk clk_src clk 100
 
-* reset and quiet count
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
-Rrst rst_src rst_n 100
-Vqe0 quiet_exp0 0 {vdd}
-Vqe1 quiet_exp1 0 0
-Vqe2 quiet_exp2 0 0
-Vqe3 quiet_exp3 0 0
-
 * modelled sensor, outside the window from the start, so the macro keeps converting
 .param vcm=0.6 vd=0.3
 Vsp sp 0 {vcm+vd/2}
 Vsn sn 0 {vcm-vd/2}
-Rsp sp vinp 10k
-Rsn sn vinn 10k
 
-* macro, with the synthesised controller on transistors
-Xanalog vdd 0 vref u0 vinp vinn sample cmp_clk
-+ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ hi lo outp outn eggwake_analog
+* routed controller on transistors, with its clock tree, port buffers and wire loads
 Xctrl vdd_logic 0 clk rst_n hi lo outp quiet_exp0 quiet_exp1 quiet_exp2 quiet_exp3
 + sample cmp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid awake
-+ sar_ctrl_gates
-
++ sar_ctrl_routed
 
 .csparam u0v={u0}
 

@@ -182,6 +182,7 @@ alterparam fast = 0
 reset
 alter @vprobe[pwl] = pts
 tran 2u $&tstair 0 20u uic
+wrdata staircase.txt v(vd) v(hi) v(lo)
 let st = tran1.starts
 let fv = tran1.first_level
 let sv = tran1.stride
