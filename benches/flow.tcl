@@ -36,6 +36,16 @@ if {![file isfile $results/6_final.odb]} {
     fail "$results/6_final.odb is missing; run make flow first"
 }
 
+# Check that the results come from the current sources
+if {![file isfile $root/build/flow/sources.md5]} {
+    fail "build/flow/sources.md5 is missing; run make flow first"
+}
+cd $root
+if {[catch {exec md5sum --check --quiet build/flow/sources.md5 2>@1} message]} {
+    fail "the flow's results are older than its sources ($message); run make flow"
+}
+puts "flow bench: results match the sources in build/flow/sources.md5"
+
 # Take the worst slack of every corner and check from the corner report
 # Each block is a "corner NAME setup|hold" line, then a table of path groups.
 puts "flow bench: reading $reports/6_corner_slack.rpt"

@@ -52,5 +52,6 @@ proc measure {root arguments names} {
 set image [build_model $root $folder]
 set sine [run_model $image $folder $params sine {+points=1024 +bins=511 +amplitude_dbfs=-0.5}]
 measure $root [list enob $sine 511 $folder] {enob_bits sinad_db}
-set ramp [run_model $image $folder $params ramp {+hits=16}]
+# Sixty-four conversions a code keep the histogram's own spread near 0.1 LSB.
+set ramp [run_model $image $folder $params ramp {+hits=64}]
 measure $root [list dnl $ramp $folder] {dnl_lsb inl_lsb}

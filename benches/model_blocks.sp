@@ -51,9 +51,14 @@ vinj inj_src 0 pwl(0 0 4u 0 4.01u 0.1 8u 0.1 8.01u 0.2 12u 0.2 12.01u 0.3 16u 0.
 + 16.01u 0.4 20u 0.4 20.01u 0.5 24u 0.5 24.01u 0.6 28u 0.6 28.01u 0.7 32u 0.7
 + 32.01u 0.8 36u 0.8 36.01u 0.9 40u 0.9 40.01u 1.0 44u 1.0 44.01u 1.1 48u 1.1 48.01u 1.2)
 rinj inj_src inj_in 10k
+* The sample line comes through the controller's output buffer and carries
+* the other side's sampler and the top level's wire load, so that its edge
+* splits the channel charge as in the macro.
 vinjs inj_sample_src 0 pulse({vdd} 0 3u 5n 5n 995n 4u)
-rinjs inj_sample_src inj_sample 100
+xinjbuf inj_sample_src vss vss vdd vdd inj_sample sky130_fd_sc_hd__buf_2
 xijs vdd vss inj_in inj_top inj_sample sampler
+xijs_other vdd vss inj_other inj_other_top inj_sample sampler
+xija_other inj_other_top vss vss vss vss vss vss vss vss vss vss cdac
 xija inj_top vss vss vss vss vss vss vss vss vss vss cdac
 xijc vdd vss inj_top inj_other low inj_outp inj_outn comparator
 vijo inj_other 0 0.6
@@ -71,11 +76,11 @@ idrv6 0 drv6 dc 0 ac 1
 idrv7 0 drv7 dc 0 ac 1
 idrv8 0 drv8 dc 0 ac 1
 
-* comparator offset: a slow ramp of 4 mV at the late-decision common mode
+* comparator offset: a slow ramp of 8 mV at the late-decision common mode
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
-voffp offp 0 pwl(0 {vref-0.001} 2u {vref-0.001} 42u {vref+0.001})
-voffn offn 0 pwl(0 {vref+0.001} 2u {vref+0.001} 42u {vref-0.001})
+voffp offp 0 pwl(0 {vref-0.002} 2u {vref-0.002} 82u {vref+0.002})
+voffn offn 0 pwl(0 {vref+0.002} 2u {vref+0.002} 82u {vref-0.002})
 xoff vdd vss offp offn clk off_outp off_outn comparator
 coffp off_outp 0 5f
 coffn off_outn 0 5f
@@ -104,11 +109,12 @@ bnoise noise_out 0 v = 1e6*(i(vsense_p) - i(vsense_n))
 
 .control
 * sampler on-resistance, 0 to 1.2 V
-dc vron 0 1.2 0.1
+* A 20 mV grid resolves the narrow on-resistance peak of a gate near its dead zone.
+dc vron 0 1.2 0.02
 let ron = 1e-3/abs(i(vdelta))
 let input = v(ron_in)
 let k = 0
-repeat 13
+repeat 61
   let v_point = input[k]
   let r_point = ron[k]
   echo "param ron $&v_point $&r_point"
@@ -142,7 +148,7 @@ repeat 9
 end
 
 * injection and offset from one transient
-tran 1n 53u 0 1n
+tran 1n 83u 0 1n
 let k = 0
 repeat 13
   let t_open = 3e-6 + 4e-6*k
@@ -155,11 +161,29 @@ repeat 13
   echo "param injection $&input_level $&step"
   let k = k + 1
 end
+* Read each decision in the middle of its clock phase, because the output
+* latch can glitch for a few ns as the clock rises.
 let half = v(vdd)[0]/2
 let vd = v(offp) - v(offn)
-meas tran flip when v(off_outp)=$&half rise=1 from=2.6u to=42.6u
-meas tran v_flip find vd at=$&flip
-echo "param comparator_offset $&v_flip"
+let k = 3
+let found = 0
+repeat 79
+  if found = 0
+    let t_decision = k*1e-6 + 0.9e-6
+    meas tran decision find v(off_outp) at=$&t_decision
+    if decision > half
+      let t_edge = k*1e-6 + 0.5e-6
+      meas tran v_flip find vd at=$&t_edge
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  echo "param comparator_offset $&v_flip"
+else
+  echo "check: the comparator did not flip on its offset ramp"
+end
 let dp_level = v(vdd)[0] - 0.4
 meas tran t12 when v(xtime12.dp)=$&dp_level fall=1 from=0.5u to=0.999u
 meas tran t125 when v(xtime125.dp)=$&dp_level fall=1 from=0.5u to=0.999u

@@ -67,6 +67,18 @@ proc top_plate_wire {root} {
     fail "cells/eggwake_analog.spice has no Ctop_p"
 }
 
+# read the top level's wire load on the sample line
+proc sample_wire {root} {
+    set cards [netlist_cards [read_text [file join $root cells eggwake_analog.spice]]]
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} [string tolower $card]]
+        if {[lindex $words 0] eq "csample"} {
+            return [lindex $words 3]
+        }
+    }
+    fail "cells/eggwake_analog.spice has no Csample"
+}
+
 # run the characterisation deck and return its figures as a dict
 proc characterise {root folder} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER} {
@@ -88,7 +100,9 @@ proc characterise {root folder} {
         [integrating_comparator $cards] \
         "* top level's wire load on each characterised top plate" \
         "cwire_tp tp 0 $wire" \
-        "cwire_inj inj_top 0 $wire"]
+        "cwire_inj inj_top 0 $wire" \
+        "cwire_sample inj_sample 0 [sample_wire $root]" \
+        ".include \"[file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\""]
     lappend deck {*}[lrange $body 1 end]
     set handle [open [file join $folder blocks.sp] w]
     puts -nonewline $handle [join $deck "\n"]
@@ -130,7 +144,7 @@ proc characterise {root folder} {
             fail "the characterisation printed no $name; see $folder/blocks.log"
         }
     }
-    foreach {name count} {ron 13 c_bit 9 driver_ron 9 injection 13} {
+    foreach {name count} {ron 61 c_bit 9 driver_ron 9 injection 13} {
         if {[llength [dict get $figures $name]] != $count} {
             fail "the characterisation printed [llength [dict get $figures $name]] $name lines, not $count"
         }

@@ -64,17 +64,19 @@ runs, out = sys.argv[1], sys.argv[2]
 spec = os.path.join(runs, "spec")
 
 # Plot the trip transfer from the threshold staircases at tt
+# Only the staircases' levels near each trip are drawn, so that the jumps
+# between the bench's cases do not hide the hysteresis.
 print("plots: trip transfer")
 data = columns(one_file(os.path.join(spec, "threshold", "tt", "staircase.txt")), 6)
-vd = [1e3 * value for value in data[1]]
-figure, axes = plt.subplots(figsize=(6, 3.2))
-axes.plot(vd, data[3], ".", markersize=2, label="hi")
-axes.plot(vd, data[5], ".", markersize=2, label="lo")
-axes.set_xlabel("differential input (mV)")
-axes.set_ylabel("flag (V)")
-axes.set_title("Trip transfer, tt, extracted detector")
-axes.legend()
-axes.grid(alpha=0.3)
+figure, axes = plt.subplots(1, 2, figsize=(7, 3))
+for axis, flag, sign, name in ((axes[0], data[3], 1, "hi"), (axes[1], data[5], -1, "lo")):
+    level = [sign * 1e3 * value for value in data[1]]
+    points = [(x, y) for x, y in zip(level, flag) if 20 < x < 30]
+    axis.plot([x for x, _ in points], [y for _, y in points], ".", markersize=2)
+    axis.set_xlabel("|differential input| (mV)")
+    axis.set_ylabel(f"{name} (V)")
+    axis.set_title(f"{name}, tt, extracted detector")
+    axis.grid(alpha=0.3)
 save(figure, out, "trip_transfer.png")
 
 # Plot one wake sequence at tt

@@ -46,6 +46,19 @@ proc clock_check::read_cells {netlist_file} {
     set text [read_text $netlist_file]
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {//[^\n]*} $text {} text
+
+    # Refuse what the walk below cannot follow
+    # An assign can alias clk, and a cell of another library would be passed
+    # over, so either could hide a load on the free-running clock.
+    if {[regexp {(^|\n)\s*assign\s} $text]} {
+        error "$netlist_file holds an assign, which the clock check cannot follow"
+    }
+    foreach {whole type} [regexp -all -inline {(?:^|;|\n)\s*([A-Za-z_\\][^\s(]*)\s+[^\s(;]+\s*\(} $text] {
+        if {$type ni {module input output inout wire reg} && ![string match sky130_fd_sc_hd__* $type]} {
+            error "$netlist_file instantiates $type, which is not a sky130_fd_sc_hd cell"
+        }
+    }
+
     set cells {}
     foreach {whole type instance body} [regexp -all -inline {(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(([^;]*)\);} $text] {
         set pins [dict create]

@@ -36,4 +36,9 @@ for file in 6_final.v 6_final.odb 6_final.def 6_final.spef 6_final.sdc; do
     fi
 done
 tclsh "$root/flow/clock_check.tcl" "$results/6_final.v" "$kit_lef"
+
+# Record the sources of this run, so that a bench can refuse stale results
+(cd "$root" && md5sum rtl/sar_ctrl.sv flow/flow.sh flow/config.mk flow/sar_ctrl.sdc \
+    flow/pre_cts.tcl flow/post_cts.tcl flow/corner_slack.tcl flow/tie_padding.tcl \
+    flow/clock_check.tcl) > "$work/sources.md5"
 echo "flow: done, results in $results"

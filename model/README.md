@@ -12,6 +12,8 @@ Every block follows one equation, with its values read from a parameter file at 
 | Comparator | On the rising edge of cmp_clk, outp = 1 when top_p − top_n − comparator_offset plus a Gaussian draw of comparator_noise is positive. outn is its complement, and both hold until the next rising edge. |
 | Detector | vinp − vinn passes a first-order low-pass of detector_tau. hi rises above +trip and falls below +(trip − hysteresis), lo likewise for the negative side, and every edge comes detector_delay after its crossing. |
 
+The model leaves out the top plates' hold leakage, which the architecture budgets at 0.5 LSB at ff and 70 C, the comparator's kickback and the settling of vref through its pin. The agreement bench compares the model with the transistor levels deck at every corner, so these terms show there as disagreement.
+
 The ports vinp and vinn are the sensor's voltages, each behind source_r. The model takes an input as held between its changes, so a testbench must update a moving input often. Every change and clock edge updates the model exactly, and while a top plate is more than 1 mV from its input, the sampler also steps every 4 ns so that Ron follows the plate. The random draws come from three streams (mismatch, sampling noise, comparator noise) seeded from +seed=N (default 1), so the array drawn for a seed does not depend on the length of the run.
 
 ## Running the model
