@@ -13,6 +13,9 @@ module logic_tb;
   localparam real PHASE = 0.001;
   localparam int PRINTED = 200;
 
+  // Suite and its parameter file
+  string suite, params;
+
   // Macro pins
   real vinp = COMMON, vinn = COMMON;
   logic clk = 1'b0, rst_n;
@@ -138,7 +141,8 @@ module logic_tb;
   // a difference of two entries.
   logic sync_meta = 1'b0, sync_flag = 1'b0;
   int flag_count [0:63];
-  real last_rise = -1.0, last_flag_edge = -1.0;
+  real last_rise = -1.0, last_flag_edge = -1.0, flag_rise_time = -1.0, release_time = -1.0;
+  bit flag_high = 1'b0;
 
   initial
     foreach (flag_count[k]) flag_count[k] = 0;
@@ -152,7 +156,19 @@ module logic_tb;
     last_flag_edge = $realtime;
     if (armed && rst_n === 1'b1 && last_rise == $realtime)
       fail("a flag edge coincides with a rising clock edge, so the quiet reference is ambiguous");
+    if ((hi | lo) === 1'b1 && !flag_high)
+      flag_rise_time = $realtime;
+    flag_high = (hi | lo) === 1'b1;
   end
+
+  always @(posedge rst_n)
+    release_time = $realtime;
+
+  // Count rising clock edges after one time, up to and including another
+  function automatic int clock_edges(input real from, input real to);
+    return $rtoi($floor((to - PHASE - PERIOD / 2) / PERIOD + 1e-5))
+           - $rtoi($floor((from - PHASE - PERIOD / 2) / PERIOD + 1e-5));
+  endfunction
 
   // Conversion monitor
   bit in_conversion = 1'b0, wake_pending = 1'b0;
@@ -163,6 +179,8 @@ module logic_tb;
   int quiet_run = 0, last_sleep_run = -1, code_run = 0, longest_code_run = 0;
   int conversions = 0, valid_count = 0, exact_checks = 0, tracking_checks = 0;
   int wakes = 0, sleeps = 0, flag_rises = 0;
+  int finished_flags = 0;
+  bit finished_code_quiet = 1'b0;
 
   always @(posedge clk) begin
     int index;
@@ -223,6 +241,8 @@ module logic_tb;
     calm = flags == 0;
     code_quiet = code_seen && conv_code >= 492 && conv_code <= 532;
     quiet = calm && code_quiet;
+    finished_flags = flags;
+    finished_code_quiet = code_quiet;
     code_run = code_quiet ? code_run + 1 : 0;
     if (code_run > longest_code_run)
       longest_code_run = code_run;
@@ -250,13 +270,26 @@ module logic_tb;
     code_run = 0;
   end
 
+  // Check the synchroniser's latency at every wake
+  // The flag reaches the gate's enable after two rising clock edges, so the
+  // first gated edge, which raises awake, is the third. A wake that follows
+  // reset counts from the release instead, because the flops start from zero.
   always @(posedge awake)
     if (armed && rst_n === 1'b1 && awake === 1'b1) begin
+      real cause;
+      int edges;
+      string source;
       wakes++;
       awake_time = $realtime;
       wake_pending = 1'b1;
       if (clk !== 1'b1 || !near($realtime - PHASE - PERIOD * $floor(($realtime - PHASE) / PERIOD), PERIOD / 2))
         fail("awake rose off a rising clock edge");
+      cause = flag_rise_time > release_time ? flag_rise_time : release_time;
+      source = flag_rise_time > release_time ? "flag rise" : "reset release";
+      edges = clock_edges(cause, $realtime);
+      if (edges != 3)
+        fail($sformatf("awake rose on rising clock edge %0d after the %s at %0.3f us, expected 3 (two-flop synchroniser)",
+                       edges, source, cause / 1000.0));
     end
 
   // Open a conversion on the falling edge of cycle 1
@@ -447,7 +480,8 @@ module logic_tb;
     if (!reached)
       fail($sformatf("%s: no wake within 200 us of a %0.1f mV step", what, level * 1e3));
     else
-      $display("logic_tb:   awake %0.2f us after a %0.1f mV step", (awake_time - start) / 1000.0, level * 1e3);
+      $display("logic_tb:   awake %0.2f us after a %0.1f mV step, %0.2f us after the flag rose",
+               (awake_time - start) / 1000.0, level * 1e3, (awake_time - flag_rise_time) / 1000.0);
   endtask
 
   task automatic reset_pulse;
@@ -497,6 +531,133 @@ module logic_tb;
     if (exact_checks - checks < 2 * count)
       fail($sformatf("only %0d held codes were checked, expected %0d", exact_checks - checks, 2 * count));
     $display("logic_tb:   asleep again after %0d quiet conversions", last_sleep_run);
+  endtask
+
+  // Detector rows from a parameter file of its own
+  // The runner passes one parameter file to each suite, so a case that needs
+  // another detector finds its file next to that one and writes the detector
+  // rows into the running model. The arrays, drawn at time 0, stay as loaded.
+  localparam int DETECTOR_ROWS = 4;
+  string detector_row [DETECTOR_ROWS] = '{"trip", "hysteresis", "detector_tau", "detector_delay"};
+  real detector_value [DETECTOR_ROWS];
+
+  task automatic read_detector(input string name, output bit ok);
+    string folder, path, line, row;
+    real value;
+    int file, count;
+    int seen [DETECTOR_ROWS];
+
+    // Look beside the suite's own file
+    folder = ".";
+    for (int i = params.len() - 1; i >= 0; i--)
+      if (params[i] == "/") begin
+        folder = params.substr(0, i - 1);
+        break;
+      end
+    path = {folder, "/", name};
+    ok = 1'b0;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail($sformatf("cannot open %s", path));
+      return;
+    end
+
+    // Take each detector row once
+    foreach (seen[k]) seen[k] = 0;
+    while (!$feof(file)) begin
+      if ($fgets(line, file) == 0)
+        break;
+      count = $sscanf(line, "%s %f", row, value);
+      for (int k = 0; k < DETECTOR_ROWS; k++)
+        if (count == 2 && row == detector_row[k]) begin
+          detector_value[k] = value;
+          seen[k]++;
+        end
+    end
+    $fclose(file);
+    ok = 1'b1;
+    for (int k = 0; k < DETECTOR_ROWS; k++)
+      if (seen[k] != 1) begin
+        fail($sformatf("%s holds %0d lines of %s, expected one", path, seen[k], detector_row[k]));
+        ok = 1'b0;
+      end
+  endtask
+
+  task automatic set_detector(input real trip, input real hysteresis, input real tau, input real delay);
+    macro.analog.trip = trip;
+    macro.analog.hysteresis = hysteresis;
+    macro.analog.detector_tau = tau;
+    macro.analog.detector_delay = delay;
+  endtask
+
+  // Edges of the quiet code window, 512 +- 20, quiet_exp 2
+  // Each side holds the first code outside the window for six conversions, and
+  // the macro must stay awake, then the last code inside, and the macro must
+  // sleep after exactly four. The detector rows come from logic_wide_window.params,
+  // whose trip of 0.3 V keeps both flags low at these levels of about 47 mV.
+  task automatic window_edges;
+    real trip, hysteresis, tau, delay;
+    real level;
+    int codes [0:1][0:1];
+    int code_value, valids, rises, sleeps_before;
+    bit ok;
+
+    $display("logic_tb: edges of the quiet code window, quiet_exp 2");
+    read_detector("logic_wide_window.params", ok);
+    if (!ok) begin
+      fail("the window edges were not tested");
+      return;
+    end
+    trip = macro.analog.trip;
+    hysteresis = macro.analog.hysteresis;
+    tau = macro.analog.detector_tau;
+    delay = macro.analog.detector_delay;
+    set_detector(detector_value[0], detector_value[1], detector_value[2], detector_value[3]);
+    $display("logic_tb:   detector trip %0.1f mV for this case", detector_value[0] * 1e3);
+    quiet_exp = 4'd2;
+    codes = '{'{491, 492}, '{533, 532}};
+
+    for (int side = 0; side < 2; side++) begin
+      wake((side == 0 ? -1.0 : 1.0) * (detector_value[0] + 0.05), "window edge");
+      for (int k = 0; k < 2; k++) begin
+        // Hold the middle of the code
+        code_value = codes[side][k];
+        level = (code_value - 512 + 0.5) * LSB;
+        if (ideal_code(level) != code_value)
+          fail($sformatf("%0.4f mV lies in code %0d, not %0d", level * 1e3, ideal_code(level), code_value));
+        hold_level(level);
+        valids = valid_count;
+        sleeps_before = sleeps;
+        if (k == 0) begin
+          // Let the wake's flag fall before counting flag rises
+          wait_flags_low(20 * PERIOD);
+          rises = flag_rises;
+          wait_valids(6);
+          if (awake !== 1'b1 || sleeps != sleeps_before)
+            fail($sformatf("the macro slept at held code %0d, outside the window", code_value));
+          $display("logic_tb:   %8.2f mV: code %4d, awake after %0d conversions", level * 1e3, conv_code,
+                   valid_count - valids);
+        end else begin
+          wait_sleep($sformatf("held code %0d", code_value), 4);
+          if (awake === 1'b0 && (valid_count - valids != 4 || last_sleep_run != 4))
+            fail($sformatf("the macro slept after %0d codes at held code %0d (quiet run %0d), expected 4",
+                           valid_count - valids, code_value, last_sleep_run));
+          $display("logic_tb:   %8.2f mV: code %4d, asleep after %0d conversions", level * 1e3, conv_code,
+                   valid_count - valids);
+        end
+        if (valid_count > valids && conv_code != code_value)
+          fail($sformatf("code %0d at %0.4f mV, expected %0d", conv_code, level * 1e3, code_value));
+      end
+      if (flag_rises != rises || hi !== 1'b0 || lo !== 1'b0)
+        fail("a flag rose at the window's edge codes, so the case does not test the code window");
+    end
+
+    // Restore the suite's detector at rest
+    hold_level(ZERO);
+    if (awake === 1'b1)
+      wait_sleep("window edge", 8);
+    #(20 * PERIOD);
+    set_detector(trip, hysteresis, tau, delay);
   endtask
 
   task automatic quiet_count(input int exponent);
@@ -598,6 +759,57 @@ module logic_tb;
              valid_count - valids, last_sleep_run);
   endtask
 
+  // Flag high before the sample opens, quiet_exp 1
+  // The step leaves the window in cycle 14 of the conversion ahead and returns
+  // 1.4 cycles before the sample opens, so the code is 512 but the synchronised
+  // flag is high in cycles 0 and 1. That conversion must restart the count, and
+  // the macro must sleep only after the two that follow.
+  task automatic flag_before_sample;
+    real opened;
+    int base, sleeps_before;
+    $display("logic_tb: flag high before the sample opens, quiet_exp 1");
+    quiet_exp = 4'd1;
+    wake(0.06, "flag before sample");
+    wait_valids(1);
+
+    // Return inside the window as a conversion opens
+    wait (sample === 1'b1);
+    wait (sample === 1'b0);
+    opened = $realtime;
+    hold_level(ZERO);
+
+    // Count conversions once the monitor has closed the previous one
+    #1;
+    base = conversions;
+    sleeps_before = sleeps;
+
+    // Pulse two conversions later, before that one's sample opens
+    #(opened + 28.6 * PERIOD - $realtime);
+    hold_level(0.06);
+    #(2 * PERIOD);
+    hold_level(ZERO);
+
+    // Check the pulsed conversion after its cycle 15
+    #(opened + 32 * PERIOD + 15 * PERIOD - $realtime);
+    if (sleeps != sleeps_before || awake !== 1'b1)
+      fail("the macro slept after a conversion with the flag high in its cycles 0 and 1");
+    #(2 * PERIOD);
+    if (conversions - base != 3)
+      fail($sformatf("%0d conversions finished by the end of the pulsed one, expected 3", conversions - base));
+    else if (finished_flags == 0 || !finished_code_quiet)
+      fail($sformatf("the pulsed conversion had the flag high in %0d cycles and %s code, so the case does not test calm",
+                     finished_flags, finished_code_quiet ? "a quiet" : "an outside"));
+    else
+      $display("logic_tb:   flag high in %0d cycles of the conversion, code %0d, still awake", finished_flags,
+               conv_code);
+
+    wait_sleep("flag before sample", 4);
+    if (conversions - base != 5 || last_sleep_run != 2)
+      fail($sformatf("awake fell %0d conversions after the pulsed one (quiet run %0d), expected 2",
+                     conversions - base - 3, last_sleep_run));
+    $display("logic_tb:   awake fell %0d conversions after the pulsed one, expected 2", conversions - base - 3);
+  endtask
+
   task automatic reset_mid_conversion;
     bit reached;
     $display("logic_tb: reset in mid-conversion");
@@ -674,7 +886,6 @@ module logic_tb;
   endtask
 
   // Suites
-  string suite, params;
 
   initial begin
     if (!$value$plusargs("suite=%s", suite) || (suite != "ideal" && suite != "ss_detector")) begin
@@ -698,12 +909,14 @@ module logic_tb;
       inside_window;
       window_exit(1.0, 1'b1);
       window_exit(-1.0, 1'b1);
+      window_edges;
       quiet_count(0);
       quiet_count(1);
       quiet_count(4);
       interrupted_count;
       slow_crossings;
       exit_mid_conversion;
+      flag_before_sample;
       reset_mid_conversion;
       quiet_count(15);
     end else begin
