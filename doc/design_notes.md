@@ -161,3 +161,17 @@ At L = 0.15 µm the lvt NMOS has a higher threshold, so the peak near 0.8 V rose
 **Gated clock too slow.** The clock gate drove the clock pins of 54 flops directly, with edges of several ns. A clkbuf_8 after the gate now drives them. It is still on the gated side, so it draws no dynamic current in sleep.
 
 **Sleep current window.** The first transistor-level sleep figure read 28 nA, because time steps that spanned a clock edge missed the short-circuit current of the clock inputs. A later window that still held the 1 µs rise of hi read 72 nA. The sleep bench now averages over twenty cycles with the input steady inside the window and the breakpoint clock.
+
+## Model, controller testbench and routed controller
+
+**Model too slow on a fixed step.** A plain 4 ns step cost about 10 µs of CPU a step in Icarus, which put a 16,640-conversion ramp well past a minute. The model now updates its state exactly at every input change and clock edge, and steps at 4 ns only while a top plate is more than 1 mV from its input, so that Ron follows the plate. Steps of 1 and 4 ns gave the same ENOB to four decimals, and a ramp takes about 16 s. A testbench must then update a moving input often: the sine mode updates it every 10 ns while sample is high, at the middle of each step, because values from the start of each step lost about 0.05 bit.
+
+**Ideal parameter set one code off.** With 511 units and no other top-plate capacitance, b8 carries 256/511 of VREF rather than half of it, and ±1.1 V read one code off the ideal. The ideal set gives each top plate one unit more (the dummy that the top-plate parasitic stands in for in the circuit), and it sets the temperature to 0 K, because kT/C at 27 C (41 µV differential) exceeded the 30 µV margin at the 0.157 V level.
+
+**Tie at an exact code edge.** The model's comparator decided a tie as low, so an input exactly on a code edge at or below zero read one code low (511 for vd = 0). The decision is now `>=`, as the ideal code floor(vd/LSB) + 512 requires.
+
+**Unknown check on a concatenation.** In this Icarus, `$isunknown({a, b})` returned 1 with every bit known. The model's testbench packs its outputs into one vector before the check, as the d_cosim wrapper already does.
+
+**Detector at ss follows a 30 kHz sine.** The controller's testbench needs a 30 kHz, 70 mV sine that leaves both flags low at ss, so that the code condition alone keeps the macro awake. The extracted detector does not leave them low: in a private deck at ss (bias and detector, input through 10 kΩ) it flagged every half cycle of that sine about 9 µs after the peak, so in the macro the flags themselves hold it awake. The same run gave flag delays of 23.7 µs for a 35 mV step and 12.8 µs for a 60 mV step, which a first-order detector matches with a 16 µs time constant and a 4.4 µs delay. That linear detector stays below its trip on the sine (22.0 mV against 24.49 mV), so tests/cases/logic_ss_detector.params uses it, and the testbench checks that both flags stayed low, which makes the case a test of the code condition alone.
+
+**Free-running clock buffered by the stock flow.** The stock clock tree synthesis put 14 clkbuf_16 on clk, six of them as delay buffers, about ten times the 10 nA budget of the clock root, and the flow's port buffer on clk was a delay cell (clkdlybuf4s15). The SDC now defines a generated clock on the clock gate's output, the tree is built behind the gate only (clk is skipped), and the port buffers are buf_2. flow/clock_check.tcl reads the routed netlist and fails unless clk drives only the two synchroniser flops and the clock gate, through no buffer larger than clkbuf_1. In the routed netlist clk has exactly those three loads and no buffer. The flow's remove_buffers also took out the RTL's clkbuf_8, whose place the gated tree of clkbuf_4 takes.
