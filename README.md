@@ -24,31 +24,36 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas, and the controller from its synthesised netlist (sleep and active) or its RTL (wake and levels). No figure comes from a model. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit d2ed188 (2026-12-25), whose sources are those of this commit, and each is the figure that run printed for its row and corner.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas. The controller runs from its RTL through d_cosim in the function benches (wake, levels, full scale), and on the kit cells' transistors of its routed netlist in the sleep and active benches, with the flow's clock tree, port buffers and the wire capacitance of its SPEF. The ENOB and DNL rows come from the real-number model (model/), whose parameters are characterised from the block schematics in the same run at the same corner, and the agreement row compares that model with the transistor levels deck. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit 72a5b74 (2026-12-26), whose sources are those of this commit, and each is the figure that run printed for its row and corner. doc/datasheet.md gives the same figures as a user guide.
 
 ![Detector layout](doc/detector_layout.png)
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| wake_threshold_high | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
-| wake_threshold_low | 19 to 31 mV | 25.05 | 24.50 | 25.55 | met |
-| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.13 to 27.36 | | | met |
-| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 20.95 to 26.39 | | | met |
-| hysteresis (stretch) | 2 to 4 mV | 3.03 | 2.78 | 3.21 | met |
-| main_function_typical | 1 | 1 | | | met |
-| main_function | 1 | 1 | 1 | 1 | met |
-| sleep_current | at most 250 nA, tt | 98.7 (logic 40.9) | | | met |
-| wake_latency | at most 50 µs | 25.5 | 26.5 | 24.5 | met |
-| static_accuracy | at most 8 LSB | 4 | 3 | 6 | met |
-| active_current | at most 5 µA, tt | 1.43 (logic 1.01, reference 0.21) | | | met |
-| bias_loop_stability | at least 45° | 85.3 | 85.2 | 84.7 | met |
-| follower_loop_stability | at least 45° | 59.8 | 67.2 | 48.1 | met |
-| bias_startup | at most 1000 µs | 157 | 221 | 120 | met |
-| model_agreement | at most 2 LSB | | | | pending, no model |
-| enob | at least 9.0 bit, ss 70 C | | | | pending, no model |
-| dnl (stretch) | at most 0.5 LSB | | | | not measured, no model |
-| logic_bench, logic_reset | 0 | | | | pending, not built |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | 0 ns, 0 ns, 0 | | | | pending, no flow |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| wake_threshold_high | 19 to 31 mV | 25.06 | 24.49 | 25.57 | extracted | met |
+| wake_threshold_low | 19 to 31 mV | 25.05 | 24.50 | 25.55 | extracted | met |
+| wake_threshold_high_mismatch | 19 to 31 mV, 20 samples at tt | 22.13 to 27.36 | | | extracted | met |
+| wake_threshold_low_mismatch | 19 to 31 mV, 20 samples at tt | 20.95 to 26.39 | | | extracted | met |
+| hysteresis (stretch) | 2 to 4 mV | 3.03 | 2.78 | 3.21 | extracted | met |
+| main_function_typical | 1 | 1 | | | schematic | met |
+| main_function | 1 | 1 | 1 | 1 | schematic | met |
+| sleep_current | at most 250 nA, tt | 99.4 (logic 41.6) | | | schematic, routed controller | met |
+| wake_latency | at most 50 µs | 25.5 | 26.5 | 24.5 | schematic | met |
+| static_accuracy | at most 8 LSB | 4 | 3 | 6 | schematic | met |
+| active_current | at most 5 µA, tt | 1.84 (logic 1.42, reference 0.21) | | | schematic, routed controller | met |
+| bias_loop_stability | at least 45° | 85.3 | 85.2 | 84.7 | extracted | met |
+| follower_loop_stability | at least 45° | 59.8 | 67.2 | 48.1 | extracted | met |
+| bias_startup | at most 1000 µs | 157 | 221 | 120 | extracted | met |
+| model_agreement | at most 2 LSB | 1 | 1 | 1 | model and schematic | met |
+| enob | at least 9.0 bit, ss 70 C | | 9.73 | | model | met |
+| dnl (stretch) | at most 0.5 LSB | 0.15 | 0.17 | 0.21 | model | met |
+| logic_bench | 0 | 0 | | | RTL and model | met |
+| logic_reset | 0 | 0 | | | RTL | met |
+| flow_setup_slack | at least 0 ns | 396.15 | | | routed controller | met |
+| flow_hold_slack | at least 0 ns | 0.12 | | | routed controller | met |
+| flow_route_violations | 0 | 0 | | | routed controller | met |
+
+The sleep and active currents come from the routed netlist (build/sar_ctrl_routed.spice), whose logic has a supply source of its own, so the logic's share is printed beside the total. On the synthesised netlist, before the flow existed, the same benches read 98.7 nA (logic 40.9 nA) and 1.43 µA (logic 1.01 µA). The routed netlist adds the gated clock tree and the wire capacitance, and its free-running clock drives only the two synchroniser flops and the clock gate, with no buffer. The wire of clk itself (8.5 fF from the SPEF) is charged by your clock driver, not from the macro's supply, about 15 nA at 1.8 V and 1 MHz. The logic's transistor figures read about 30 % below the kit's Liberty energies, because the kit's cell netlists carry no junction areas.
 
 The project's configurations add rows of their own.
 
@@ -66,13 +71,16 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
 
-The last timed `make test` under .ci/run on a clean clone took 39 minutes (2362 s) on eight cores: 1870 s for the specification's rows, 360 s for the planted faults and the rest for the detector's own sign-off and the builds. That is above the 30 minutes aimed for. An earlier run took 60 minutes (3620 s), while the threshold bench still bisected held levels and restarted the detector from its supply ramp for every probe (see doc/design_notes.md). The longest single runs are the wake bench (20 to 25 minutes a corner), the active bench (18 minutes), the levels and sleep benches (16 to 17 minutes each) and the full-scale deck (3 to 4 minutes a sample). The threshold bench takes about 2 minutes a run over its 43 runs (117 s alone at tt; each run starts from a supply ramp twice, once for its bracketing ramps and once for its staircases), the recovery bench about 40 s, the stability bench 21 s and the start-up bench 5 to 11 s. A row marked pending is listed in signoff/pending with its measured figure. Only SIGNOFF PASS is signed off. In the runs above every row was met except those on the pending list.
+That `make test` under .ci/run on a clean clone took 64 minutes (3827 s) on eight cores: 2402 s for the specification's rows, 1135 s for the three planted faults, and the rest for the detector's own sign-off, the flow and the builds. That is above the 30 minutes aimed for. The longest single runs are the wake bench (about 15 minutes at tt), the agreement bench (about 20 minutes a corner, most of it the transistor levels deck), the levels, active and sleep benches (16 to 18 minutes each), and the fault runs, which repeat the model bench and the twenty ff samples of the threshold bench. The three planted faults were caught: the input wells tied to vdd (wake_threshold_high_mismatch_ff), a sampler of standard devices (enob, 8.74 bit at ss, 70 C against 9.73) and a clock-gate enable without awake (logic_bench). signoff/pending is empty, and only SIGNOFF PASS is signed off.
 
 ## Open points
 
 - The first flag inverter switches near 1 V (1.05 V at tt) instead of near 0.37 V, because its 4/1 µm starving sink carries less than its PMOS stack. The rows are met, but at the smallest overdrive the hysteresis regenerates late (design notes).
-- The top-plate parasitic is about 0.78 % of the array at tt (37 fF) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V. With the comparator's offset over five seeded samples, the full-scale levels read 4 to 5 LSB of the 8 LSB allowed.
-- The model, the controller's self-checking bench and reset test, and the OpenROAD flow do not exist yet. signoff/pending lists each of them.
+- The top-plate parasitic is about 0.72 % of the array at tt (34 fF, from the model's characterisation) against 0.65 %, and the sampler's signal-dependent charge injection adds 2 to 3 LSB at ±1.1 V. With the comparator's offset over five seeded samples, the full-scale levels read 4 to 5 LSB of the 8 LSB allowed.
+- The model leaves out hold leakage, comparator kickback and vref settling (model/README.md). It agrees with the transistor levels deck within 1 LSB at every corner, and its comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+- The drawn detector follows a 30 kHz, 70 mV sine at ss with its flags (design notes), so the controller's near-Nyquist case runs on a first-order detector fitted to the extracted detector's step delays, which leaves the flags low and tests the code condition alone.
+- CI takes 64 minutes on eight cores, twice the 30 minutes aimed for.
+- The controller's timing uses the kit's ss −40 C 1.60 V and ff −40 C 1.95 V Liberty, the nearest files to the specification's corners. The routed controller's GDS was not checked by DRC or LVS, because no configuration of the project judges it yet and the flow's own `make lvs` fails as installed.
 
 ## Pins
 
@@ -101,11 +109,12 @@ A conversion is quiet when both flags stayed low during all of its cycles and it
 
 ## Getting started
 
-The project needs the machine's own tools: `signoff` (the sign-off command, which judges every figure against the specification table), ngspice 45 with the XSPICE d_cosim code model and the Icarus plug-in, Icarus Verilog, Yosys with read_slang, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout's Python module under `$PYTHON_EXE` for the layout plot, tclsh, GNU make and patch, and the sky130A kit under `PDK_ROOT` (default /opt/pdk).
+The project needs the machine's own tools: `signoff` (the sign-off command, which judges every figure against the specification table), ngspice 45 with the XSPICE d_cosim code model and the Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME` (default /opt/orfs/flow), Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout and its Python module under `$PYTHON_EXE` for the layout plot, tclsh, GNU make and patch, and the sky130A kit under `PDK_ROOT` (default /opt/pdk). The datasheet plots need matplotlib for python3.
 
-- `make` builds every view (the controller's Icarus image, its synthesised netlist and the SPICE netlist of its kit cells, the capacitor array) and runs the wake bench at tt, printing its codes and latency.
+- `make` builds every view (the controller's Icarus image, its synthesised netlist, the routed controller from the stock OpenROAD flow with its SPICE netlist, the capacitor array) and runs the wake bench at tt, printing its codes and latency. The flow takes about 2.5 minutes.
 - `make layout` draws the detector from layout/detector.tcl into build/layout/ and plots it into doc/detector_layout.png.
-- `make test` builds everything from source, including the detector's GDS, and runs `signoff run signoff/detector.toml` (DRC, LVS and extraction of the drawn detector) and `signoff run signoff/eggwake.toml` (every row of the specification, with the detector simulated from its extracted layout). Its last lines are the two verdicts. Only SIGNOFF PASS is signed off.
+- `make test` builds everything from source, including the detector's GDS and the model's Icarus image, runs the tests of the model and of its ENOB and DNL code (tests/measure.test, tests/model.test), and then `signoff run signoff/detector.toml` (DRC, LVS and extraction of the drawn detector) and `signoff run signoff/eggwake.toml` (every row of the specification, with the detector simulated from its extracted layout). Its last lines are the two verdicts. Only SIGNOFF PASS is signed off.
+- `make datasheet` draws the datasheet's plots (doc/*.png) from the run folders that the last `make test` left in build/signoff/eggwake.
 - `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (crossings/eggwake_crossings.toml). CI does not run it.
 
 ## Folders
@@ -115,11 +124,12 @@ The project needs the machine's own tools: `signoff` (the sign-off command, whic
 | cells/ | one hand-written subcircuit a file, the generated capacitor array with its Tcl generator, and the analog top level eggwake_analog.spice |
 | layout/ | the Magic Tcl script that draws the detector, and its plot script |
 | rtl/ | sar_ctrl.sv |
-| benches/ | ngspice decks, the stability bench's Tcl script, the d_cosim wrapper of the controller |
-| flow/ | Yosys synthesis script and the Tcl script that writes the kit-cell SPICE netlist |
+| model/ | the real-number SystemVerilog model of the analog part, its testbench, and measure.tcl (ENOB and DNL) |
+| benches/ | ngspice decks (macro.spice holds what the whole-macro decks share), the Tcl command benches (stability, model, agreement, logic, flow) with the model's characterisation deck, the controller's testbenches, the d_cosim wrapper of the controller |
+| flow/ | Yosys synthesis script, the OpenROAD flow's configuration, constraints, hooks and clock check, and the Tcl script that writes the kit-cell SPICE netlists |
 | signoff/ | the configurations, the locked specification table (an exact copy, never edited) and the pending list |
 | crossings/ | the configuration of the corner crossings |
-| tests/ | faults/ for planted test bugs |
-| doc/ | design review, design notes, the detector's layout plot, and the trip-sensitivity script in sigma/ |
+| tests/ | the tests of the model and its measurement code, cases/ for their own inputs, faults/ for planted test bugs |
+| doc/ | datasheet, design review, design notes, plots and their generator, and the trip-sensitivity script in sigma/ |
 
-The documents in doc/ are design_review.rst (the review findings and what covers each one) and design_notes.md (each failure met in the design, with its cause and fix, the trip-spread table and the crossings table).
+The documents in doc/ are datasheet.md (the user guide with the electrical characteristics), design_review.rst (the review findings and what covers each one) and design_notes.md (each failure met in the design, with its cause and fix, the trip-spread table and the crossings table).
