@@ -57,16 +57,7 @@ set handle [open [file join $folder levels.sp] w]
 puts -nonewline $handle [join $text "\n"]
 close $handle
 note "running the levels deck on transistors"
-cd $folder
-if {[catch {exec ngspice -b levels.sp >& levels.log} message]} {
-    fail "ngspice failed ($message); see $folder/levels.log"
-}
-set log [read_text levels.log]
-foreach line [split $log "\n"] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|undefined parameter|unable to open|^check:} $line]} {
-        fail "the levels deck reported: [string trim $line]; see $folder/levels.log"
-    }
-}
+set log [run_ngspice $folder levels.sp levels.log {^check:}]
 set transistor_codes {}
 foreach line [split $log "\n"] {
     if {[regexp {^level (\d+): code (\S+), ideal (\S+)} $line -> index code ideal]} {

@@ -39,7 +39,6 @@ proc measure {root arguments names} {
     if {[catch {exec tclsh [file join $root model measure.tcl] {*}$arguments} output]} {
         fail "measure.tcl $arguments failed: $output"
     }
-    set found {}
     foreach name $names {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
             fail "measure.tcl printed no $name: $output"

@@ -55,28 +55,36 @@ proc integrating_comparator {cards} {
     return [join $copy "\n"]
 }
 
-# read the top level's wire load on a top plate
-proc top_plate_wire {root} {
+# read one wire load of the top level, by its capacitor's name
+proc top_level_load {root name} {
     set cards [netlist_cards [read_text [file join $root cells eggwake_analog.spice]]]
     foreach card $cards {
         set words [regexp -all -inline {\S+} [string tolower $card]]
-        if {[lindex $words 0] eq "ctop_p"} {
+        if {[lindex $words 0] eq [string tolower $name]} {
             return [lindex $words 3]
         }
     }
-    fail "cells/eggwake_analog.spice has no Ctop_p"
+    fail "cells/eggwake_analog.spice has no $name"
 }
 
-# read the top level's wire load on the sample line
-proc sample_wire {root} {
-    set cards [netlist_cards [read_text [file join $root cells eggwake_analog.spice]]]
-    foreach card $cards {
-        set words [regexp -all -inline {\S+} [string tolower $card]]
-        if {[lindex $words 0] eq "csample"} {
-            return [lindex $words 3]
+# run a deck in its folder and fail on any ngspice error in its log
+# Each caller adds the log patterns that void its own deck.
+proc run_ngspice {folder deck log extra} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
+        fail "ngspice failed ($message); see $folder/$log"
+    }
+    set text [read_text [file join $folder $log]]
+    set pattern {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|undefined parameter|unable to open}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase "$pattern|$extra" $line]} {
+            fail "ngspice reported: [string trim $line]; see $folder/$log"
         }
     }
-    fail "cells/eggwake_analog.spice has no Csample"
+    return $text
 }
 
 # run the characterisation deck and return its figures as a dict
@@ -93,7 +101,7 @@ proc characterise {root folder} {
 
     # compose the deck
     set body [split [read_text [file join $root benches model_blocks.sp]] "\n"]
-    set wire [top_plate_wire $root]
+    set wire [top_level_load $root Ctop_p]
     set deck [list [lindex $body 0] \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
@@ -101,7 +109,7 @@ proc characterise {root folder} {
         "* top level's wire load on each characterised top plate" \
         "cwire_tp tp 0 $wire" \
         "cwire_inj inj_top 0 $wire" \
-        "cwire_sample inj_sample 0 [sample_wire $root]" \
+        "cwire_sample inj_sample 0 [top_level_load $root Csample]" \
         ".include \"[file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\""]
     lappend deck {*}[lrange $body 1 end]
     set handle [open [file join $folder blocks.sp] w]
@@ -110,19 +118,8 @@ proc characterise {root folder} {
 
     # run ngspice
     note "characterising the blocks in $folder"
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b blocks.sp >& blocks.log} message]
-    cd $here
-    if {$status} {
-        fail "ngspice failed ($message); see $folder/blocks.log"
-    }
-    set log [read_text [file join $folder blocks.log]]
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|no such vector|measure.*failed} $line]} {
-            fail "ngspice reported: [string trim $line]; see $folder/blocks.log"
-        }
-    }
+    set log [run_ngspice $folder blocks.sp blocks.log \
+        {not a valid .* line|too (few|many) parameters|no such vector|measure.*failed}]
 
     # collect the figures
     set figures [dict create]
