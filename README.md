@@ -37,10 +37,10 @@ The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,2
 | hysteresis (stretch) | 2 to 4 mV | 3.03 | 2.78 | 3.21 | extracted | met |
 | main_function_typical | 1 | 1 | | | schematic | met |
 | main_function | 1 | 1 | 1 | 1 | schematic | met |
-| sleep_current | at most 250 nA, tt | 99.4 (logic 41.6) | | | schematic, routed controller | met |
+| sleep_current | at most 250 nA, tt (1.8 V, 27 C) | 99.4 (logic 41.6) | | | schematic, routed controller on cell netlists without junction areas, reads low | met |
 | wake_latency | at most 50 µs | 25.5 | 26.5 | 24.5 | schematic | met |
 | static_accuracy | at most 8 LSB | 4 | 3 | 6 | schematic | met |
-| active_current | at most 5 µA, tt | 1.84 (logic 1.42, reference 0.21) | | | schematic, routed controller | met |
+| active_current | at most 5 µA, tt | 1.84 (logic 1.42, reference 0.21) | | | schematic, routed controller on cell netlists without junction areas, reads low | met |
 | bias_loop_stability | at least 45° | 85.3 | 85.2 | 84.7 | extracted | met |
 | follower_loop_stability | at least 45° | 59.8 | 67.2 | 48.1 | extracted | met |
 | bias_startup | at most 1000 µs | 157 | 221 | 120 | extracted | met |
@@ -53,7 +53,7 @@ The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,2
 | flow_hold_slack | at least 0 ns | 0.12 | | | routed controller | met |
 | flow_route_violations | 0 | 0 | | | routed controller | met |
 
-The sleep and active currents come from the routed netlist (build/sar_ctrl_routed.spice), whose logic has a supply source of its own, so the logic's share is printed beside the total. On the synthesised netlist, before the flow existed, the same benches read 98.7 nA (logic 40.9 nA) and 1.43 µA (logic 1.01 µA). The routed netlist adds the gated clock tree and the wire capacitance, and its free-running clock drives only the two synchroniser flops and the clock gate, with no buffer. The wire of clk itself (8.5 fF from the SPEF) is charged by your clock driver, not from the macro's supply, about 15 nA at 1.8 V and 1 MHz. The logic's transistor figures read about 30 % below the kit's Liberty energies, because the kit's cell netlists carry no junction areas.
+The sleep and active currents come from the routed netlist (build/sar_ctrl_routed.spice), whose logic has a supply source of its own, so the logic's share is printed beside the total. On the synthesised netlist, before the flow existed, the same benches read 98.7 nA (logic 40.9 nA) and 1.43 µA (logic 1.01 µA). The routed netlist adds the gated clock tree and the wire capacitance, and its free-running clock drives only the two synchroniser flops and the clock gate, with no buffer. The wire of clk itself (8.5 fF from the SPEF) is charged by your clock driver, not from the macro's supply, about 15 nA at 1.8 V and 1 MHz. The kit's cell netlists carry no junction areas or cell wiring, so the logic's share, and with it the sleep and active currents, read low.
 
 The project's configurations add rows of their own.
 

@@ -1,6 +1,6 @@
 # eggwake_sar datasheet
 
-eggwake_sar is a 10-bit, 62.5 kS/s differential SAR ADC hard macro for SKY130 sensor chips that run from harvested or coin-cell power. While your sensor is quiet, the macro sleeps below 250 nA with only its dual-threshold wake detector and the detector's bias alive. When the differential input leaves a ±25 mV window, the detector wakes the controller, the converter delivers codes on code[9:0] with a valid strobe, and after a number of quiet conversions that you set on quiet_exp[3:0] the macro goes back to sleep by itself.
+eggwake_sar is a 10-bit, 62.5 kS/s differential SAR ADC hard macro for SKY130 sensor chips that run from harvested or coin-cell power. While your sensor is quiet, the macro sleeps below 250 nA at 1.8 V and 27 C with only its dual-threshold wake detector and the detector's bias alive. When the differential input leaves a ±25 mV window, the detector wakes the controller, the converter delivers codes on code[9:0] with a valid strobe, and after a number of quiet conversions that you set on quiet_exp[3:0] the macro goes back to sleep by itself.
 
 The converter samples on the top plates of two 511-unit MIM capacitor arrays, switches its bottom plates monotonically upwards and decides with a StrongARM latch. The wake detector is a precision dual-threshold comparator after R. L. Holyaka, "Dual-threshold comparators: novel elements for intelligent sensors" (section "Precision dual-threshold comparator"), whose trip point follows a resistor ratio (0.5·U0·RZ/R0 = 25 mV) rather than a device threshold.
 
@@ -25,7 +25,7 @@ The ideal code of a differential input vd = vinp − vinn is floor(vd/LSB) + 512
 
 ### Sleep
 
-In sleep the samplers track your input onto the top plates, every bottom plate sits at vss, and the controller's clock is stopped behind its clock gate. Only the detector with its bias, two synchroniser flops and the clock gate are active, so clk must keep running. The macro draws about 100 nA at 1.8 V and 27 C, of which about 40 nA is the logic on the free-running clock.
+In sleep the samplers track your input onto the top plates, every bottom plate sits at vss, and the controller's clock is stopped behind its clock gate. Only the detector with its bias, two synchroniser flops and the clock gate are active, so clk must keep running. The macro draws about 100 nA at 1.8 V and 27 C, of which about 40 nA is the logic on the free-running clock. These figures come from the kit's cell netlists, which carry no junction areas or cell wiring, so they read low. At the slow process corner the hold-fix delay cells (sky130_fd_sc_hd__dlygate4sd3_1) that the flow inserted in the routed controller leak, so the sleep current there exceeds 250 nA.
 
 ### Wake and conversion
 
@@ -67,7 +67,7 @@ The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and 
 | Wake threshold, mismatch at ff | 20 seeded samples, both signs | 21.61 | | 27.82 | 19 to 31 mV | extracted |
 | Hysteresis | corners, worse polarity | 2.78 | 3.03 | 3.21 | 2 to 4 mV | extracted |
 | Wake latency | 60 mV step to the first valid | 24.5 | 25.5 | 26.5 | at most 50 µs | schematic, extracted detector |
-| Detector recovery | after a held 60 mV or full-scale swing | 13.7 | 17.1 | 21.5 | at most 25 µs | extracted |
+| Detector recovery | opposite flag after a held 60 mV input, or after a swing between the full-scale levels | 13.7 | 17.1 | 21.5 | at most 25 µs | extracted |
 | Static accuracy | worst of eight levels across ±1.1 V | 3 | 4 | 6 | at most 8 LSB | schematic |
 | Full-scale error | ±1.1 V, 5 seeded samples at tt | 4 | | 5 | at most 8 LSB | schematic |
 | ENOB | 31.19 kHz, −0.5 dBFS, 1024 points, ss 70 C | | 9.73 | | at least 9.0 bit | model |
@@ -79,13 +79,13 @@ The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and 
 | Comparator input noise | one decision, estimate from .noise | 304 | 346 | 399 | | schematic |
 | Top-plate parasitic | besides the array, each side | 33.5 | 34.3 | 34.9 | | schematic |
 | Sampler on-resistance spread | 0 to 1.2 V | 103 | 279 | 770 | at most 1000 Ω at ss, 0 C and 70 C | schematic |
-| Sleep current | tt, input inside the window, clk running | | 99.4 | | at most 250 nA | schematic, routed controller |
-| Active current | tt, 62.5 kS/s, vdd plus vref | | 1.84 | | at most 5 µA | schematic, routed controller |
+| Sleep current | tt, input inside the window, clk running | | 99.4 | | at most 250 nA | schematic, routed controller on cell netlists without junction areas, reads low |
+| Active current | tt, 62.5 kS/s, vdd plus vref | | 1.84 | | at most 5 µA | schematic, routed controller on cell netlists without junction areas, reads low |
 | Bias start-up | from 0 V supply to IZ within 5 % | 120 | 157 | 221 | at most 1000 µs | extracted |
 | Bias loop phase margin | corners | 84.7 | 85.3 | 85.3 | at least 45° | extracted |
 | Follower loop phase margin | corners | 48.1 | 59.8 | 67.2 | at least 45° | extracted |
 
-Units are those of the limit column (the noise in µV rms, the parasitic in fF, the spread in Ω, the start-up in µs). The sampler's spread is 535 Ω at ss, 70 C. The sleep current holds 41.6 nA of logic and the active current 1.42 µA of logic and 0.21 µA of reference current.
+Units are those of the limit column (the noise in µV rms, the parasitic in fF, the spread in Ω, the start-up in µs). The sampler's spread is 535 Ω at ss, 70 C. The sleep current holds 41.6 nA of logic and the active current 1.42 µA of logic and 0.21 µA of reference current. After a held full-scale input, a 60 mV input of the other sign takes longer than 25 µs to raise its flag.
 
 The comparator's input noise is an estimate. ngspice has no periodic noise analysis, so the noise of the input pair in its integrating phase (dp and dn held 0.2 V below vdd) is taken from .noise and integrated from 61 Hz (one 1024-point record) to 1/(2·T), where T is the time dp takes to fall 0.4 V after the clock edge. That end of the integration comes early, so the estimate leans high, and the reset noise of dp and dn is left out. The table gives the worse of the 1.2 V and 1.25 V common modes, which is what the model uses (at 1.2 V at every corner).
 
