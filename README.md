@@ -24,7 +24,7 @@ The wake detector is a precision dual-threshold comparator after R. L. Holyaka, 
 
 ## Results
 
-The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas. The controller runs from its RTL through d_cosim in the function benches (wake, levels, full scale), and on the kit cells' transistors of its routed netlist in the sleep and active benches, with the flow's clock tree, port buffers and the wire capacitance of its SPEF. The ENOB and DNL rows come from the real-number model (model/), whose parameters are characterised from the block schematics in the same run at the same corner, and the agreement row compares that model with the transistor levels deck. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit 607fe8a (2026-12-26), whose sources are those of this commit, and each is the figure that run printed for its row and corner. doc/datasheet.md gives the same figures as a user guide.
+The detector, with its bias, is drawn (layout/detector.tcl, 262 × 306 µm, 80,227 µm²), passes DRC in KLayout and Magic and matches its schematic in LVS. Every row that simulates the detector uses its extracted layout (capacitance only). The other blocks are simulated from their schematics with the kit's device models, estimated wire loads and junction areas. The controller runs from its RTL through d_cosim in the function benches (wake, levels, full scale), and on the kit cells' transistors of its routed netlist in the sleep and active benches, with the flow's clock tree, port buffers and the wire capacitance of its SPEF. The ENOB and DNL rows come from the real-number model (model/), whose parameters are characterised from the block schematics in the same run at the same corner, and the agreement row compares that model with the transistor levels deck. The figures below were printed by the `make test` run under .ci/run on a clean clone of commit cc85301 (2026-12-26), with ../shared beside it and an empty HOME; the commits after it change only README.md and doc/. Each is the figure that run printed for its row and corner. doc/datasheet.md gives the same figures as a user guide.
 
 ![Detector layout](doc/detector_layout.png)
 
@@ -71,7 +71,7 @@ The project's configurations add rows of their own.
 | sampler_ron_spread_cold | at most 1 kΩ, ss 0 C | | 770 | | met |
 | detector_trip_high (detector.toml) | 19 to 31 mV | 25.06 | 24.49 | 25.57 | met |
 
-That `make test` under .ci/run on a clean clone took 66 minutes (3969 s) on eight cores: 2469 s for the specification's rows, 1212 s for the three planted faults, and the rest for the detector's own sign-off, the flow and the builds. That is above the 30 minutes aimed for. The longest single runs are the wake bench (about 15 minutes at tt), the agreement bench (about 20 minutes a corner, most of it the transistor levels deck), the levels, active and sleep benches (16 to 18 minutes each), and the fault runs, which repeat the model bench and the twenty ff samples of the threshold bench. The three planted faults were caught: the input wells tied to vdd (wake_threshold_high_mismatch_ff), a sampler of standard devices (enob, 8.74 bit at ss, 70 C against 9.73) and a clock-gate enable without awake (logic_bench). signoff/pending is empty, and only SIGNOFF PASS is signed off.
+That `make test` under .ci/run on a clean clone took 87 minutes (5239 s) on eight cores: 3782 s for the specification's rows, 1132 s for the three planted faults, and the rest for the detector's own sign-off, the flow and the builds. That is above the 30 minutes aimed for. The longest single runs, timed from each run folder's first and last file, are the wake bench (34 to 35 minutes a corner), the active bench (29 minutes), the agreement bench (25 to 26 minutes a corner, most of it the transistor levels deck), the levels and sleep benches (24 to 25 minutes each), and the fault runs, which repeat the model bench and the twenty ff samples of the threshold bench. The three planted faults were caught: the input wells tied to vdd (wake_threshold_high_mismatch_ff), a sampler of standard devices (enob, 8.74 bit at ss, 70 C against 9.73) and a clock-gate enable without awake (logic_bench). signoff/pending is empty, and only SIGNOFF PASS is signed off.
 
 ## Open points
 

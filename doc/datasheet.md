@@ -56,7 +56,7 @@ rst_n low puts the macro into sleep at once: sample high, every bottom plate at 
 
 ## Electrical characteristics
 
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 70 C, low), with the ENOB row at ss and 70 C. The source names what was simulated: the extracted detector layout (capacitance only), the schematic of the other blocks with junction areas and estimated wire loads, the routed controller on its kit cells' transistors, or the real-number model with block parameters characterised in the same run. Every figure below was printed by the `make test` run under .ci/run on a clean clone of commit 607fe8a (2026-12-26). Min and max are over the three corners unless the conditions say otherwise.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 70 C, low), with the ENOB row at ss and 70 C. The source names what was simulated: the extracted detector layout (capacitance only), the schematic of the other blocks with junction areas and estimated wire loads, the routed controller on its kit cells' transistors, or the real-number model with block parameters characterised in the same run. Every figure below was printed by the `make test` run under .ci/run on a clean clone of commit cc85301 (2026-12-26). Min and max are over the three corners unless the conditions say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The controller is routed by the stock OpenROAD flow with the kit's sky130_fd_sc_
 
 ![Detector layout](detector_layout.png)
 
-`make datasheet` draws these plots with doc/plots.py from the run folders that `make test` leaves in build/signoff/eggwake (the layout plot comes from `make layout`). The plots here were drawn from the run folders of the `make test` run of commit 607fe8a named above: the trip transfer from the threshold bench's staircases at tt, the wake sequence from the wake bench at tt, the spectrum and DNL from the model bench at ss and 70 C, and the currents from the sleep and active benches at tt. The generator needs matplotlib for python3.
+`make datasheet` draws these plots with doc/plots.py from the run folders that `make test` leaves in build/signoff/eggwake (the layout plot comes from `make layout`). The plots here were drawn from the run folders of the `make test` run of commit 607fe8a under .ci/run, whose row figures are those of the run named above: the trip transfer from the threshold bench's staircases at tt, the wake sequence from the wake bench at tt, the spectrum and DNL from the model bench at ss and 70 C, and the currents from the sleep and active benches at tt. The generator needs matplotlib for python3.
 
 ## Unmet rows
 
